@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan.
+They worked cases by hand and reported only faults they could show. A second reading of the plan and the
+specification later added three cases (the last three rows of the serious table). Each row names the run or
+test that covers the fix, or the part that will once it is built. Runs named here are described in the README.
+
+Serious
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The shadow latch loads q alone, so the arbiter gets a 5 to 9 ps built-in offset and one sign of small
+       skew is always decided wrongly (tt, skew of one injector step).
+     - serious
+     - Main and shadow are clocked regenerative samplers that both read q against qb, so q and qb carry the
+       same load and kick-back. The systematic offset is an own row of 0.5 ps.
+     - arbiter_offset.offset_ps at three corners (schematic); the extracted core once drawn.
+   * - With zero nominal skew every plain corner run is one race repeated, so a fault in the challenge path
+       leaves the main-function rows at zero errors.
+     - serious
+     - The race rows run on mismatch samples, wrong responses are judged against the skew measured at the
+       core inputs, and the code-0 challenges must spread by at least 5 ps.
+     - race.wrong_responses and race.skew_spread_ps, two samples at three corners. The planted fault
+       (crossed gate on the wrong phase) is not built yet.
+   * - No skew of the specification's sweep is sure to make main and shadow disagree, so a flag tied low
+       passes the flag row.
+     - serious
+     - A bench of our own finds a skew inside the metastable window and requires flag 1 and response equal
+       to shadow there.
+     - arbiter_offset.disagree_errors.
+   * - A deterministic monotonic model cannot produce the bits the sequencer must classify (double flips,
+       saturation, a flip at -30).
+     - serious
+     - The model takes a forced skew per challenge and a seeded jitter, and directed cases put flips at the
+       ends of the range, outside it, and more than once.
+     - Not built yet: the model and the sequencer bench (listed as pending).
+   * - Always-on gates of library size leak about 60 nA at the fast corner, more than the whole limit.
+     - serious
+     - A hv pMOS header of about 100 um, minimum or stacked always-on gates, a small ready latch, and sleep
+       states chosen for the least leaking off devices.
+     - sleep.leakage_na at fast.
+   * - The NAND latch resolves slowly at ss, 1.08 V, -40 C (estimated 120 to 330 ps), so the shadow can sample
+       an undecided latch and the settle budget cannot hold.
+     - serious
+     - The latch time constant is budgeted at 100 ps at slow and printed; the shadow delay must exceed five
+       time constants at every corner; the settle budget is 1.2 ns at slow.
+     - arbiter.tau_ps (own row at slow) and arbiter.settle_ns.
+   * - A planted injector fault cannot be caught once the core is simulated from its extracted layout.
+     - serious
+     - Circuit faults go into the chain, which stays schematic; the layout fault is an asymmetric core input
+       route caught by the offset row.
+     - Not built yet: the planted faults and the core layout (listed as pending).
+   * - The core benches run on the full supply while the real core races on a drooped gated rail. At the slow
+       corner the latch balance point drops about 30 mV and the time constant can grow far past budget.
+     - serious
+     - The arbiter, arbiter_offset and injector benches supply the core through the real header, with a
+       whole chain racing on the same rail.
+     - arbiter and arbiter_offset benches at three corners, with the header and a racing chain; the injector
+       bench has the header but no racing chain yet (listed as pending); race.droop_mv, an own row of 60 mV,
+       measures the droop in the whole macro.
+   * - The nominal symmetric core cannot produce the disagreement that the flag test needs: main and shadow
+       read the same sign at every skew, so the window has no width or is set by solver error.
+     - serious
+     - The disagreement case runs on fixed mismatch samples. The flip skews of main and shadow are bisected
+       separately, the case is tested midway between them, and the run fails if they do not disagree.
+     - arbiter_offset.disagree_errors, two samples at three corners. Still open: main and shadow flip at the
+       same skew to within the solver's resolution, so the row fails and is listed as pending.
+   * - The always-on side has no done input, so valid can rise with a random response about 10 ns before the
+       first launch when the valid flip-flop powers up set.
+     - serious
+     - kazrace_power takes done. An always-on valid latch is cleared from sleep until clk first falls with
+       ready high, and only then may done set it.
+     - wake.early_valid (own row, three corners, released just after and just before a clk rise while working) and wake.wake_ns at slow.
+
+Minor
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - A transparent shadow latch shows q = 1 between races.
+     - Both samplers are edge-triggered and hold until the next arbiter clock; settle is the last entry into a
+       full level.
+     - arbiter.settle_ns
+   * - The model's resolution time is infinite at zero skew.
+     - The skew term is floored, and a tie is defined.
+     - Not built yet: the model.
+   * - A ready flip-flop that powers up set gives a valid with no race behind it.
+     - Sleep is held high at power-on, and the always-on side holds valid low until the first done after ready.
+     - wake.early_valid
+   * - A wake bench that enters sleep mid-run wakes from a full rail.
+     - The wake bench starts from the sleep operating point with the rail collapsed and prints the rail at release.
+     - wake.rail_at_release_v
+   * - An nMOS injector switch passes the rising edge only to vdd less a threshold.
+     - The unit uses a transmission-gate switch.
+     - injector bench at three corners
+   * - Minimum-size stages give about 75 ps stages and 23 ps skew sigma.
+     - Restoring inverters near inv_1; the chain-end inverter is at least inv_1.
+     - race.skew_spread_ps, chain runs recorded in the datasheet
+   * - The response time at 55% duty exceeded its budget on paper.
+     - The budget is 15 ns, and the race bench runs at 55% duty.
+     - race.response_time_ns
+   * - Wake has no defined measuring point.
+     - Wake is measured from sleep release to valid rising at the pin.
+     - wake.wake_ns
+   * - A registered challenge pass-through adds a cycle in normal mode.
+     - The sequencer passes the challenge through combinationally.
+     - Not built yet: the sequencer.
+   * - Input gate current in sleep flows from the host drivers, not vdd.
+     - Given separately in the datasheet.
+     - sleep.input_leakage_na
+   * - The race bench is the floor of CI time.
+     - Eight responses, 10 ps maximum time step.
+     - CI time, recorded in the README

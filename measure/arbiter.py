@@ -1,0 +1,70 @@
+"""Arbiter bench: settle time, flag errors, latch time constant and decision of one race."""
+
+import os
+
+from measure.waves import MeasureError, main, read_wrdata, regeneration_tau, report, run_dir
+
+NEEDED = ["v(vgated)", "v(in_top)", "v(in_bottom)", "v(xcore.q)", "v(xcore.qb)", "v(xcore.arbiter_clock)",
+          "v(xcore.xshadow.shadow_clock)", "v(xcore.main)", "v(xcore.shadow)", "v(response_core)",
+          "v(flag_core)", "v(done)"]
+
+# The latch is fitted over one decade of |q - qb| growth, inside its small-signal range.
+TAU_LOW = 0.025
+TAU_HIGH = 0.25
+
+
+def decision(wave, when, rail):
+    """1 or 0 at a full level, else the level as a share of the rail."""
+    bit = wave.level(when, rail)
+    return bit if bit is not None else wave.at(when) / rail
+
+
+def measure(waves):
+    missing = [name for name in NEEDED if name not in waves]
+    if missing:
+        raise MeasureError("waves missing: " + ", ".join(missing))
+    rail_wave = waves["v(vgated)"]
+    stop = rail_wave.time[-1]
+    rail = rail_wave.at(stop)
+    if rail <= 0:
+        raise MeasureError("gated rail is down at the end of the run")
+
+    arrival_top = waves["v(in_top)"].first_crossing(rail / 2, "rise")
+    arrival_bottom = waves["v(in_bottom)"].first_crossing(rail / 2, "rise")
+    both = max(arrival_top, arrival_bottom)
+    clock = waves["v(xcore.arbiter_clock)"].first_crossing(rail / 2, "rise", both)
+
+    response = waves["v(response_core)"]
+    if response.level(stop, rail) is None:
+        raise MeasureError("response is not at a full level at the end of the run")
+    settled = response.settled(rail, clock, stop)
+    shadow_clock = waves["v(xcore.xshadow.shadow_clock)"].first_crossing(rail / 2, "rise", clock)
+    done = waves["v(done)"].first_crossing(rail / 2, "rise", clock)
+
+    main_bit = decision(waves["v(xcore.main)"], stop, rail)
+    shadow_bit = decision(waves["v(xcore.shadow)"], stop, rail)
+    flag_bit = waves["v(flag_core)"].level(stop, rail)
+    full = all(bit in (0, 1) for bit in (main_bit, shadow_bit, flag_bit))
+    flag_error = 0 if full and flag_bit == (main_bit ^ shadow_bit) else 1
+
+    tau = regeneration_tau(waves["v(xcore.q)"] - waves["v(xcore.qb)"], TAU_LOW, TAU_HIGH, both)
+    return {
+        "settle_ns": (settled - clock) * 1e9,
+        "flag_errors": flag_error,
+        "tau_ps": tau * 1e12,
+        "main": main_bit,
+        "shadow": shadow_bit,
+        "skew_measured_ps": (arrival_bottom - arrival_top) * 1e12,
+        "shadow_delay_ps": (shadow_clock - clock) * 1e12,
+        "done_margin_ns": (done - settled) * 1e9,
+    }
+
+
+def run():
+    figures = measure(read_wrdata(os.path.join(run_dir(), "arbiter.txt")))
+    for name, value in figures.items():
+        report(name, value)
+
+
+if __name__ == "__main__":
+    main(run)

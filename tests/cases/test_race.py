@@ -1,0 +1,137 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+from measure.race import CODE_PINS, measure
+from measure.waves import MeasureError
+from tests.cases.synth import edges, waves, write_wrdata
+
+VDD = 1.2
+NS = 1e-9
+PS = 1e-12
+
+
+def macro(skews, responses, settle_ns=None, valid_from=0, codes=None, stop_ns=None):
+    """Eight cycles of 20 ns: clk rises at 5 + 20k ns, falls 11 ns later; paths arrive 1 ns after."""
+    count = len(skews)
+    settle_ns = settle_ns or [13.0] * count
+    codes = codes or [0] * (count - 2) + [16] * 2
+    clk, top, bottom, done, response, rail = [], [], [], [], [], []
+    code_changes = []
+    for k in range(count + 1):
+        rise = (5 + 20 * k) * NS
+        clk += [(rise, 1), (rise + 11 * NS, 0)]
+        top.append((rise, 0))
+        bottom.append((rise, 0))
+        done.append((rise + 0.1 * NS, 0))
+        if k == count:
+            break
+        launch = rise + 11 * NS
+        arrival = launch + 1 * NS
+        top.append((arrival - skews[k] / 2, 1))
+        bottom.append((arrival + skews[k] / 2, 1))
+        done.append((arrival + 0.5 * NS, 1))
+        response.append((rise + settle_ns[k] * NS, responses[k]))
+        code_changes.append((rise, codes[k]))
+    stop = (stop_ns or (5 + 20 * count + 1)) * NS
+    named = {
+        "v(clk)": edges(0, clk, VDD),
+        "v(xdut.path_top)": edges(0, top, VDD),
+        "v(xdut.path_bottom)": edges(0, bottom, VDD),
+        "v(xdut.done)": edges(0, done, VDD),
+        "v(response)": edges(0, response, VDD),
+        "v(valid)": edges(0, [(valid_from * NS + 1 * NS, 1)], VDD),
+        "v(xdut.vgated)": [(0, VDD), (stop, VDD)],
+    }
+    for pin in CODE_PINS:
+        named[pin] = edges(0, code_changes, VDD) if pin == "v(inj_bottom4)" else [(0, 0), (stop, 0)]
+    return waves(named, stop, step=5 * PS)
+
+
+class KnownAnswers(unittest.TestCase):
+    skews = [5 * PS, -7 * PS, 12 * PS, -2 * PS, 0.5 * PS, 3 * PS, 40 * PS, -40 * PS]
+    right = [1, 0, 1, 0, 0, 1, 1, 0]
+
+    def test_all_right(self):
+        figures = measure(macro(self.skews, self.right), VDD, 8)
+        self.assertEqual(figures["wrong_responses"], 0)
+        # code-0 cycles are the first six here: +12 to -7 ps
+        self.assertAlmostEqual(figures["skew_spread_ps"], 19.0, delta=0.2)
+        self.assertAlmostEqual(figures["response_time_ns"], 13.0, delta=0.05)
+
+    def test_response_against_skew_sign_counts(self):
+        wrong = list(self.right)
+        wrong[0] = 0
+        wrong[3] = 1
+        self.assertEqual(measure(macro(self.skews, wrong), VDD, 8)["wrong_responses"], 2)
+
+    def test_tie_inside_deadband_is_not_judged(self):
+        either = list(self.right)
+        either[4] = 1
+        self.assertEqual(measure(macro(self.skews, either), VDD, 8)["wrong_responses"], 0)
+
+    def test_skew_sign_is_bottom_minus_top(self):
+        swapped = [-skew for skew in self.skews]
+        self.assertEqual(measure(macro(swapped, self.right), VDD, 8)["wrong_responses"], 7)
+
+    def test_slowest_response_wins_in_both_orders(self):
+        for slow in (1, 5):
+            settle = [12.0] * 8
+            settle[slow] = 14.5
+            figures = measure(macro(self.skews, self.right, settle_ns=settle), VDD, 8)
+            self.assertAlmostEqual(figures["response_time_ns"], 14.5, delta=0.05)
+
+    def test_spread_uses_code_zero_only(self):
+        codes = [0, 0, 0, 0, 0, 0, 16, 16]
+        figures = measure(macro(self.skews, self.right, codes=codes), VDD, 8)
+        self.assertAlmostEqual(figures["skew_spread_ps"], 19.0, delta=0.2)
+        codes = [16, 0, 0, 0, 0, 0, 0, 0]
+        figures = measure(macro(self.skews, self.right, codes=codes), VDD, 8)
+        self.assertAlmostEqual(figures["skew_spread_ps"], 80.0, delta=0.2)
+
+    def test_valid_low_at_sample_counts(self):
+        figures = measure(macro(self.skews, self.right, valid_from=30), VDD, 8)
+        self.assertEqual(figures["wrong_responses"], 1)
+
+    def test_late_response_is_wrong_and_slow(self):
+        settle = [13.0] * 8
+        settle[2] = 20.1
+        figures = measure(macro(self.skews, self.right, settle_ns=settle), VDD, 8)
+        self.assertEqual(figures["wrong_responses"], 1)
+        self.assertGreater(figures["response_time_ns"], 20.0)
+
+
+class BadInput(unittest.TestCase):
+    def test_too_few_cycles_fail(self):
+        with self.assertRaises(MeasureError):
+            measure(macro([5 * PS] * 4, [1] * 4), VDD, 8)
+
+    def test_missing_wave_fails(self):
+        data = macro([5 * PS] * 8, [1] * 8)
+        del data["v(valid)"]
+        with self.assertRaises(MeasureError):
+            measure(data, VDD, 8)
+
+    def test_post_script_fails_without_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.2")
+            result = subprocess.run([sys.executable, "-m", "measure.race"], env=environment,
+                                    capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("wrong_responses", result.stdout)
+
+    def test_post_script_reads_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            skews = KnownAnswers.skews
+            write_wrdata(os.path.join(folder, "race.txt"), macro(skews, KnownAnswers.right))
+            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.2")
+            result = subprocess.run([sys.executable, "-m", "measure.race"], env=environment,
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("wrong_responses = 0", result.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()

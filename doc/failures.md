@@ -1,0 +1,98 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Runs are named as in the README.
+
+## Chain slower than its budget, first cut
+- Seen: the first stage (switches 0.5 um nMOS and 0.75 um pMOS, restoring inverters 0.74/1.12 um) gave a
+  path delay of 1.28 ns at tt against the 1.0 ns budget, and a skew sigma near 10 ps (own chain run,
+  schematic, four mismatch samples).
+- Cause: the switch resistance against the junction load of four switches and an inverter on each mux node.
+- Fix: switches of 1 um in two fingers that share the mux-side diffusion, and restoring inverters of twice
+  inv_1 with a shared drain. The 16-stage path at tt is now 0.995 ns (own chain run, schematic, nominal,
+  loaded by both injectors at code 0).
+
+## Device comment read as a node
+- Seen: every run of the race bench stopped with "kazrace_control has no .subckt 0".
+- Cause: a `*` comment at the end of a device line is not a comment in SPICE, so the words after it were
+  taken as nodes and a model name.
+- Fix: end-of-line comments use `$`.
+
+## Sleep operating point fails at the slow corner
+- Seen: the sleep and wake benches at slow fell back to a transient operating point.
+- Cause: with the header off at -40 C the collapsed rail is held only by femtoamp leakage, so the
+  operating point is ill-conditioned.
+- Fix: both benches start with the gated rail at 0 V by `.ic`. At fast the rail ends at 4.9 mV against
+  5.6 mV from a converged operating point, and the leakage agrees within 1%.
+
+## Slow launch edge
+- Seen: launch rose in 156 ps (10 to 90%) at slow, against about 90 ps on the stage edges.
+- Cause: the launch inverter was sized like one restoring inverter but drives both inputs of stage 0.
+- Fix: the launch inverter is twice a restoring inverter.
+
+## Release just before a clock rise lost a cycle
+- Seen: sleep released 0.3 ns before a clk rise at slow gave valid at 36.0 ns instead of 16.0 ns.
+- Cause: the long-channel pull-up of the armed latch could not set within the low phase left.
+- Fix: short-channel pull-up. A window of about 0.1 to 0.2 ns before the rise still waits a cycle,
+  which the wake row covers (the worst phase found is 0.1 ns before a rise).
+
+## Slow done to valid
+- Seen: 0.71 ns from done to valid at the pin at slow.
+- Cause: minimum and long-channel devices in the always-on valid path.
+- Fix: a wider valid latch pull-down, valid gate and output inverter (0.55 ns). The output pMOS keeps its
+  long channel for leakage.
+
+## Host loads on the macro supply
+- Seen: the energy bench counted the host's input gates as macro supply draw.
+- Cause: the host loads on response, flag and valid were powered from the macro's vdd.
+- Fix: the host loads have their own supply in every whole-macro bench.
+
+## Main sampler read an undecided latch
+- Seen: the first whole-macro race at tt raised the flag at skews of -37 and -44 ps, with main wrong and
+  shadow right.
+- Cause: the completion gates read the core inputs while the latch read them through two buffers, so the
+  arbiter clock rose about 10 ps after the latch inputs, before the latch had resolved.
+- Fix: the completion gates read the same nets as the latch (first through the same buffers, then, with
+  the buffers gone, the path ends themselves).
+
+## done before the response settled
+- Seen: done rose 56 ps before the response settled (tt, +0.5 ps skew), so the register could take the
+  old shadow value through the mux.
+- Cause: the output mux glitches to the old shadow value until the shadow sampler decides, and done
+  waited only four short inverters.
+- Fix: four long-channel inverters in the done wait, and a faster mux.
+
+## Latch time constant near its budget at slow
+- Seen: tau of about 96 ps at slow, against 100 ps.
+- Cause: at the balance point both feedback devices sit near threshold at -40 C.
+- Fix: feedback pMOS widened to 10 um in four fingers. tau is 94.5 ps at slow (arbiter bench, schematic),
+  which is close to what these devices give near threshold.
+
+## Smaller injector unit not monotonic
+- Seen: a 0.3 um capacitor behind a wider switch gave a smallest step of 0.78 ps at tt and two reversals
+  at fast.
+- Cause: the switch junction, which stays on the node when the unit is off, grew against a smaller unit.
+- Fix: back to the 0.5 um capacitor behind a 0.3 um switch.
+
+## Offset bisection lost its bracket
+- Seen: at slow, a mismatch sample found no flip within 8 ps of launch skew.
+- Cause: the mismatch of the two chain-end stages is inside the bench.
+- Fix: the bisection spans 20 ps.
+
+## Main and shadow flip at the same skew
+- Seen: on every mismatch sample at every corner, the flip skews of main and shadow coincide to within
+  1e-5 ps at tt and fast and 1e-3 ps at slow, so arbiter_offset.disagree_errors is 2 or 3.
+- Cause: when main samples an undecided latch, the kick-back of its input pair settles the latch in the
+  direction main chose, so the shadow reads the same sign 300 ps later.
+- Fix: open. The samplers need isolation from q and qb (for example a small buffer pair in front of each
+  sampler, mirrored), which is listed as pending.
+
+## Random offset from the arbiter's input buffers
+- Seen: the whole-macro race at tt gave two wrong responses on each mismatch sample, for skews of 2.9 to
+  4.5 ps at the core inputs. Doubling the first buffer's width and length left sample 2 wrong at -2.9 and
+  -4.4 ps.
+- Cause: two inverters in front of the NAND latch took about 100 ps on each side, because the path end
+  rises at only about 13 mV/ps. Their mismatch moved the decision by up to 3 ps (skew of 3.3 ps at the
+  core inputs left 0.2 ps at the latch).
+- Fix: the path ends drive the latch and the completion gates directly. The same mismatch sample then
+  gave a full decision (q - qb of 1.18 V at the arbiter clock) for a skew of -3.3 ps, and the offsets of
+  two mismatch samples at tt are 0.43 and 0.81 ps (arbiter_offset bench, schematic).
