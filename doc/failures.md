@@ -81,10 +81,15 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 ## Main and shadow flip at the same skew
 - Seen: on every mismatch sample at every corner, the flip skews of main and shadow coincide to within
   1e-5 ps at tt and fast and 1e-3 ps at slow, so arbiter_offset.disagree_errors is 2 or 3.
-- Cause: when main samples an undecided latch, the kick-back of its input pair settles the latch in the
-  direction main chose, so the shadow reads the same sign 300 ps later.
-- Fix: open. The samplers need isolation from q and qb (for example a small buffer pair in front of each
-  sampler, mirrored), which is listed as pending.
+- Attempt 1: a mirrored inverter pair between q, qb and the main sampler, to keep the sampler's
+  kick-back off the latch. The flips still coincided at tt (two samples).
+- Attempt 2, a diagnostic only: the main sampler read q and qb through ideal unity buffers, so that it
+  had no kick-back at all. The flips still coincided at tt, so kick-back is not the cause.
+- Cause: the arbiter clock comes two gates after the later input, when the latch has grown its
+  imbalance by several time constants. For main to read an undecided latch, the skew must lie within
+  about the sampler offset divided by that gain, which is below what the solver resolves.
+- Fix: open. The main sample must come earlier against the latch's growth, for example from a faster
+  completion path or a slower latch start, and the row stays pending until then.
 
 ## Random offset from the arbiter's input buffers
 - Seen: the whole-macro race at tt gave two wrong responses on each mismatch sample, for skews of 2.9 to
