@@ -71,6 +71,10 @@ xflag flag host 0 host_input
 xvalid valid host 0 host_input
 
 .option method=gear reltol=1e-4
+
+* The macro starts in sleep with the gated rail collapsed, as at power-on. With the rail left
+* floating the operating point does not converge at the slow corner.
+.ic v(xdut.vgated)=0
 .tran 10p 126n 0 10p
 .save v(clk) i(vdd) i(vmeter_sleep) i(vmeter_clk) i(vmeter_c0) i(vmeter_c1) i(vmeter_c2) i(vmeter_c3) i(vmeter_c4) i(vmeter_c5) i(vmeter_c6) i(vmeter_c7) i(vmeter_c8) i(vmeter_c9) i(vmeter_c10) i(vmeter_c11) i(vmeter_c12) i(vmeter_c13) i(vmeter_c14) i(vmeter_c15)
 .control

@@ -52,6 +52,10 @@ xflag flag host 0 host_input
 xvalid valid host 0 host_input
 
 .option method=gear reltol=1e-4
+
+* The macro starts in sleep with the gated rail collapsed, as at power-on. With the rail left
+* floating the operating point does not converge at the slow corner.
+.ic v(xdut.vgated)=0
 .tran 10p 166n 0 10p
 .save v(clk) v(response) v(flag) v(valid) v(xdut.path_top) v(xdut.path_bottom) v(xdut.done) v(xdut.vgated)
 .save v(inj_top0) v(inj_top1) v(inj_top2) v(inj_top3) v(inj_top4) v(inj_bottom0) v(inj_bottom1) v(inj_bottom2) v(inj_bottom3) v(inj_bottom4)

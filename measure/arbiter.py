@@ -1,6 +1,7 @@
 """Arbiter bench: settle time, flag errors, latch time constant and decision of one race."""
 
 import os
+import sys
 
 from measure.waves import MeasureError, main, read_wrdata, regeneration_tau, report, run_dir
 
@@ -47,11 +48,21 @@ def measure(waves):
     full = all(bit in (0, 1) for bit in (main_bit, shadow_bit, flag_bit))
     flag_error = 0 if full and flag_bit == (main_bit ^ shadow_bit) else 1
 
-    tau = regeneration_tau(waves["v(xcore.q)"] - waves["v(xcore.qb)"], TAU_LOW, TAU_HIGH, both)
-    return {
+    figures = {
         "settle_ns": (settled - clock) * 1e9,
         "flag_errors": flag_error,
-        "tau_ps": tau * 1e12,
+    }
+
+    # At a large skew the first input has split q and qb before the second arrives, so the latch
+    # never regenerates from a small imbalance and has no time constant to fit.
+    difference = waves["v(xcore.q)"] - waves["v(xcore.qb)"]
+    if abs(difference.at(both)) < TAU_LOW:
+        figures["tau_ps"] = regeneration_tau(difference, TAU_LOW, TAU_HIGH, both) * 1e12
+    else:
+        print(f"no tau: |q - qb| is {abs(difference.at(both)):.3f} V when the later input arrives",
+              file=sys.stderr)
+
+    return figures | {
         "main": main_bit,
         "shadow": shadow_bit,
         "skew_measured_ps": (arrival_bottom - arrival_top) * 1e12,

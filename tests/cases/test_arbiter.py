@@ -31,7 +31,7 @@ def regeneration(start, tau, initial, sign):
 
 
 def race(skew=2 * PS, tau=40 * PS, main=1, shadow=1, flag=0, response_changes=None, flag_level=None,
-         done_ns=1.0):
+         done_ns=1.0, split_start=1.05 * NS, split=1e-3):
     clock = 1.2 * NS
     response_changes = response_changes or [(clock + 0.3 * NS, 1)]
     named = {
@@ -49,7 +49,7 @@ def race(skew=2 * PS, tau=40 * PS, main=1, shadow=1, flag=0, response_changes=No
     if flag_level is not None:
         named["v(flag_core)"] = [(0, 0), (STOP, flag_level)]
     data = waves(named, STOP, STEP)
-    data["v(xcore.q)"], data["v(xcore.qb)"] = regeneration(1.05 * NS, tau, 1e-3, 1 if main else -1)
+    data["v(xcore.q)"], data["v(xcore.qb)"] = regeneration(split_start, tau, split, 1 if main else -1)
     return data
 
 
@@ -57,6 +57,12 @@ class KnownAnswers(unittest.TestCase):
     def test_tau_of_an_exponential(self):
         for tau in (30 * PS, 90 * PS):
             self.assertAlmostEqual(measure(race(tau=tau))["tau_ps"], tau / PS, delta=0.02 * tau / PS)
+
+    def test_no_tau_when_split_before_the_later_input(self):
+        figures = measure(race(skew=40 * PS, split_start=1.0 * NS, split=0.05))
+        self.assertNotIn("tau_ps", figures)
+        self.assertEqual(figures["flag_errors"], 0)
+        self.assertIn("tau_ps", measure(race(skew=0.5 * PS)))
 
     def test_skew_is_bottom_minus_top(self):
         self.assertAlmostEqual(measure(race(skew=3 * PS))["skew_measured_ps"], 3.0, delta=0.05)

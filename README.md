@@ -85,3 +85,23 @@ are in `doc/design_review.rst`, and the failures met on the way in `doc/failures
 | sleep | whole macro in sleep, clock stopped | leakage_na, input_leakage_na |
 | wake | whole macro from the sleep operating point, rail collapsed, released at the worst clock phase | wake_ns, rail_at_release_v, rail_95_ns, early_valid |
 | energy | whole macro, codes 0, two mismatch samples, whole cycles | energy_pj, supply_pj, input_pj |
+
+## Budgets against the plan
+
+The schematic misses some of the plan's internal budgets while it meets the specification's limits. Each
+figure below is from a single bench run on the schematic, at the corner named.
+
+| quantity | budget | figure | run |
+|---|---|---|---|
+| path delay, 16 stages, tt | at most 1.0 ns | 0.995 ns | chain alone, nominal, both injectors at code 0 |
+| path delay, slow | at most 2.0 ns | 2.13 ns | wake bench, slow |
+| skew sigma at the arbiter, tt | 5 to 10 ps | 7.4 ps | chain alone, 8 mismatch seeds, 3 challenges |
+| shadow delay, tt | 300 ps | 370 ps | arbiter bench, tt; drawn longer so that it stays above five time constants at slow (505 ps against 5 x 92 ps) |
+| NAND latch time constant, slow | at most 100 ps | 92 ps | arbiter bench, slow, skew of 0.5 ps |
+| injector step, tt | 2.2 ps | 2.0 to 3.3 ps | injector bench, tt |
+| wake, slow | at most 35 ns | 35.7 ns | wake bench, slow |
+
+## Not built yet
+
+The SystemVerilog model, the sequencer with its bench and flow, the core layout with its own configuration,
+and the planted faults are not built yet. They, and every row still unmet, are listed in `signoff/pending`.

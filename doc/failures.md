@@ -101,3 +101,18 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - Fix: the path ends drive the latch and the completion gates directly. The same mismatch sample then
   gave a full decision (q - qb of 1.18 V at the arbiter clock) for a skew of -3.3 ps, and the offsets of
   two mismatch samples at tt are 0.43 and 0.81 ps (arbiter_offset bench, schematic).
+
+## Race operating point fails at the slow corner
+- Seen: in the first whole CI run both mismatch samples of the race at slow stopped with "Transient op
+  failed, timestep too small", so function_corners had no value at slow.
+- Cause: the race starts in sleep, and the collapsed gated rail, held only by leakage at -40 C, leaves the
+  operating point ill-conditioned, as in the sleep bench.
+- Fix: the race and energy benches start with the gated rail at 0 V by `.ic`, as at power-on.
+
+## Arbiter measurement failed at large skews
+- Seen: in the first whole CI run the arbiter bench gave no figures at 10 ps and more at fast and at
+  50 ps at tt, so arbiter_settle and arbiter_flag had no value there.
+- Cause: the time constant was fitted from the later input's arrival, but at a large skew q and qb have
+  already split beyond the fit window by then, and the failed fit stopped the whole script.
+- Fix: the time constant is printed only when q and qb are still within the fit window as the later input
+  arrives. The own row arbiter_tau is held at 0.5 ps of skew, where this is true.
