@@ -116,3 +116,8 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   already split beyond the fit window by then, and the failed fit stopped the whole script.
 - Fix: the time constant is printed only when q and qb are still within the fit window as the later input
   arrives. The own row arbiter_tau is held at 0.5 ps of skew, where this is true.
+
+## Pending row under a stretch row
+- Seen: the second whole CI run failed only on "nothing fails under the pending row" for stable_bit_flips.
+- Cause: a stretch row gates nothing, so a pending row under it is refused.
+- Fix: the row was removed; the model that it waits for stays listed under its own key.
