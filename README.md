@@ -23,7 +23,33 @@ sleep -+--> power (always on): hv pMOS header, ready latch, valid latch, isolati
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), in the `signoff run` of `.ci/run` on a fresh
+clone of main on 2026-12-22. Mismatch rows ran on two fixed-seed samples, and the worst corner or sample is
+given. Rows that the specification holds on the extracted core are met here on the schematic only.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| function_typical (wrong responses) | 0 | 0 | tt, both samples | met |
+| function_corners (wrong responses) | 0 | 0 | tt, slow, fast, both samples | met |
+| response_time | at most 20 ns | 15.94 ns | slow, sample 1 | met |
+| arbiter_settle | at most 2 ns | 1.064 ns | slow, skew -20 ps | met |
+| arbiter_flag (flag errors) | 0 | 0 | 14 skews, three corners | met |
+| sleep_leakage | at most 50 nA | 11.2 nA | fast | met |
+| wake_time | at most 50 ns | 35.86 ns | slow | met |
+| energy | at most 5 pJ | 1.62 pJ | tt, sample 2 | met |
+| injector_step_min | at least 1 ps | 2.03 ps | tt | met |
+| injector_step_max | at most 4 ps | 3.29 ps | tt | met |
+| injector_monotonic (reversals) | 0 | 0 | three corners | met |
+| skew_spread (own) | at least 5 ps | 7.87 ps | slow, sample 2 | met |
+| arbiter_tau (own) | at most 100 ps | 92.4 ps | slow, skew 0.5 ps | met |
+| arbiter_offset (own) | within 0.5 ps | 0.0016 ps | slow | met |
+| disagree_errors (own) | 0 | 3 | every corner and sample | missed, pending |
+| early_valid (own) | 0 | 0 | three corners | met |
+| race_droop (own) | at most 60 mV | 24.0 mV | fast, sample 2 | met |
+| uniqueness, model_path_delay, model_skew, stable_bit_flips | | not measured | | the model is not built yet |
+| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup, sequencer_hold | | not measured | | the sequencer is not built yet |
+
+The verdict is SIGNOFF OPEN. The whole run took 24 minutes of wall time on 8 cores (the run at commit 45d09ba; the next commit only dropped a pending row under the stretch row, and its own CI run repeated the spec check).
 
 ## Set-up and use
 
@@ -93,13 +119,13 @@ figure below is from a single bench run on the schematic, at the corner named.
 
 | quantity | budget | figure | run |
 |---|---|---|---|
-| path delay, 16 stages, tt | at most 1.0 ns | 0.995 ns | chain alone, nominal, both injectors at code 0 |
-| path delay, slow | at most 2.0 ns | 2.13 ns | wake bench, slow |
-| skew sigma at the arbiter, tt | 5 to 10 ps | 7.4 ps | chain alone, 8 mismatch seeds, 3 challenges |
-| shadow delay, tt | 300 ps | 370 ps | arbiter bench, tt; drawn longer so that it stays above five time constants at slow (505 ps against 5 x 92 ps) |
-| NAND latch time constant, slow | at most 100 ps | 92 ps | arbiter bench, slow, skew of 0.5 ps |
-| injector step, tt | 2.2 ps | 2.0 to 3.3 ps | injector bench, tt |
-| wake, slow | at most 35 ns | 35.7 ns | wake bench, slow |
+| path delay, 16 stages, tt | at most 1.0 ns | 0.995 ns | chain alone (a scratch deck, not in the repository), nominal, both injectors at code 0 |
+| path delay, slow | at most 2.0 ns | 2.13 ns | wake bench, slow, before the latch lost its input buffers |
+| skew sigma at the arbiter, tt | 5 to 10 ps | 7.4 ps | chain alone (the same scratch deck), 8 mismatch seeds, 3 challenges |
+| shadow delay, tt | 300 ps | 369 ps | arbiter bench in the CI run; drawn longer so that it stays above five time constants at slow (504 ps against 5 x 92 ps) |
+| NAND latch time constant, slow | at most 100 ps | 92.4 ps | arbiter bench in the CI run, slow, skew of 0.5 ps |
+| injector step, tt | 2.2 ps | 2.03 to 3.29 ps | injector bench in the CI run, tt |
+| wake, slow | at most 35 ns | 35.86 ns | wake bench in the CI run, slow |
 
 ## Not built yet
 
