@@ -56,11 +56,11 @@ def measure(waves):
     # At a large skew the first input has split q and qb before the second arrives, so the latch
     # never regenerates from a small imbalance and has no time constant to fit.
     difference = waves["v(xcore.q)"] - waves["v(xcore.qb)"]
-    if abs(difference.at(both)) < TAU_LOW:
+    split = abs(difference.at(both))
+    if split < TAU_LOW:
         figures["tau_ps"] = regeneration_tau(difference, TAU_LOW, TAU_HIGH, both) * 1e12
     else:
-        print(f"no tau: |q - qb| is {abs(difference.at(both)):.3f} V when the later input arrives",
-              file=sys.stderr)
+        print(f"no tau: |q - qb| is {split:.3f} V when the later input arrives", file=sys.stderr)
 
     return figures | {
         "main": main_bit,
