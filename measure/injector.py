@@ -25,7 +25,8 @@ def code(waves, pins, when, rail):
     return value
 
 
-def measure(waves):
+def race_skews(waves):
+    """Skew at the core inputs of every race after the warm-up, by signed step."""
     missing = [name for name in NEEDED if name not in waves]
     if missing:
         raise MeasureError("waves missing: " + ", ".join(missing))
@@ -51,7 +52,11 @@ def measure(waves):
         arrival_top = top.first_crossing(rail / 2, "rise", launch, stop)
         arrival_bottom = bottom.first_crossing(rail / 2, "rise", launch, stop)
         skews[step] = arrival_bottom - arrival_top
+    return skews
 
+
+def measure(waves):
+    skews = race_skews(waves)
     absent = [step for step in STEPS if step not in skews]
     if absent:
         raise MeasureError("steps not raced: " + " ".join(f"{step:+d}" for step in absent))
