@@ -88,8 +88,29 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - Cause: the arbiter clock comes two gates after the later input, when the latch has grown its
   imbalance by several time constants. For main to read an undecided latch, the skew must lie within
   about the sampler offset divided by that gain, which is below what the solver resolves.
-- Fix: open. The main sample must come earlier against the latch's growth, for example from a faster
-  completion path or a slower latch start, and the row stays pending until then.
+- At the slow corner the main sampler follows the latch instead of sampling it: its input pair barely
+  conducts at the 0.53 V balance point at -40 C, so main switches 820 ps after its clock, after the
+  shadow clock. An earlier clock therefore cannot open a window.
+- Attempt 3, two variants of a main decision on the difference present at its clock edge, mirrored on
+  the shadow, tried on the core with two chain-end stages (own scratch decks, schematic, tt nominal
+  and one tt mismatch sample):
+  - Bottom-plate sampling. q and qb were sampled onto 0.5 by 0.5 um nMOS gate capacitors whose plates
+    were precharged to vdd and released by the clock, the top plates were grounded two inverters
+    later and the comparator fired two more on. The gate capacitors are nonlinear (at a 3 ps skew the
+    qb side was below threshold at the sample), and firing the comparator dragged the floating plates
+    from about 1.25 V to 0.55 V, so a 10 mV held difference was still undecided 400 ps later at tt.
+    The main and shadow flips did move apart (-5.4 ps and +6.9 ps of launch skew on the mismatch
+    sample), but only because main had become a comparator with a large random offset. The operating
+    point at ss, 1.08 V, -40 C did not converge.
+  - Track and hold onto the comparator's own gates, with always-off switches from the opposite latch
+    node to cancel the feedthrough of the latch's growth. The held 60 mV difference at 0.3 ps
+    survived, but the tail's edge pulled the held common mode from 0.6 V to 0.4 V through the input
+    pair's gate-source capacitance, and the comparator was again slower than the latch.
+- Cause: a held node must be large against the comparator's input capacitance. The kit's linear
+  capacitor is at least 2 by 2 um (about 6 fF) and a MOS capacitor of that size would load each latch
+  node as much, which raises the latch time constant by about 40% against its 100 ps budget at slow.
+- Open. The samplers are unchanged, disagree_errors stays listed with its best figure, and the flag's
+  1 is exercised by a charge strike between the two samples instead.
 
 ## Random offset from the arbiter's input buffers
 - Seen: the whole-macro race at tt gave two wrong responses on each mismatch sample, for skews of 2.9 to
@@ -121,3 +142,15 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - Seen: the second whole CI run failed only on "nothing fails under the pending row" for stable_bit_flips.
 - Cause: a stretch row gates nothing, so a pending row under it is refused.
 - Fix: the row was removed; the model that it waits for stays listed under its own key.
+
+## Injector steps in the racing macro
+- Seen: a core at the end of a whole racing chain, on its own header-fed rail, against a core fed by
+  two chain-end stages (injector_droop bench, schematic, before the injector was mended): the steps
+  around code 0 and at the carries into bit 4 moved by up to 0.13 ps at tt and 0.29 ps at slow, and
+  the skew at code -31 or +31 moved by up to 1.5 ps at tt and 3.3 ps at slow. The racing rail drooped
+  18 mV at the core's decision, against 8 to 12 mV for the quiet core.
+- Cause: the chain's own current lowers the rail under the chain-end inverters, which drive the
+  injector units, and their edge at the end of a whole chain is not that of two stages from a source.
+- A racing chain beside the core in the 63-code injector bench took 15 minutes at slow and, at a race
+  every 1.3 ns, held the rail 23 mV low at tt (fifteen times the macro's duty) and gave a negative first
+  step at slow. The steps are therefore recorded at the worst crossings by the droop bench outside CI.
