@@ -76,11 +76,11 @@ xvalid valid host 0 host_input
 * floating the operating point does not converge at the slow corner.
 .ic v(xdut.vgated)=0
 .tran 10p 126n 0 10p
-.save v(clk) i(vdd) i(vmeter_sleep) i(vmeter_clk) i(vmeter_c0) i(vmeter_c1) i(vmeter_c2) i(vmeter_c3) i(vmeter_c4) i(vmeter_c5) i(vmeter_c6) i(vmeter_c7) i(vmeter_c8) i(vmeter_c9) i(vmeter_c10) i(vmeter_c11) i(vmeter_c12) i(vmeter_c13) i(vmeter_c14) i(vmeter_c15)
+.save v(clk) v(xdut.done) v(valid) i(vdd) i(vmeter_sleep) i(vmeter_clk) i(vmeter_c0) i(vmeter_c1) i(vmeter_c2) i(vmeter_c3) i(vmeter_c4) i(vmeter_c5) i(vmeter_c6) i(vmeter_c7) i(vmeter_c8) i(vmeter_c9) i(vmeter_c10) i(vmeter_c11) i(vmeter_c12) i(vmeter_c13) i(vmeter_c14) i(vmeter_c15)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata energy.txt v(clk) i(vdd) i(vmeter_sleep) i(vmeter_clk) i(vmeter_c0) i(vmeter_c1) i(vmeter_c2) i(vmeter_c3) i(vmeter_c4) i(vmeter_c5) i(vmeter_c6) i(vmeter_c7) i(vmeter_c8) i(vmeter_c9) i(vmeter_c10) i(vmeter_c11) i(vmeter_c12) i(vmeter_c13) i(vmeter_c14) i(vmeter_c15)
+wrdata energy.txt v(clk) v(xdut.done) v(valid) i(vdd) i(vmeter_sleep) i(vmeter_clk) i(vmeter_c0) i(vmeter_c1) i(vmeter_c2) i(vmeter_c3) i(vmeter_c4) i(vmeter_c5) i(vmeter_c6) i(vmeter_c7) i(vmeter_c8) i(vmeter_c9) i(vmeter_c10) i(vmeter_c11) i(vmeter_c12) i(vmeter_c13) i(vmeter_c14) i(vmeter_c15)
 .endc
 .end

@@ -58,11 +58,12 @@ xvalid valid host 0 host_input
 .ic v(xdut.vgated)=0
 .tran 10p 166n 0 10p
 .save v(clk) v(response) v(flag) v(valid) v(xdut.path_top) v(xdut.path_bottom) v(xdut.done) v(xdut.vgated)
+.save v(xdut.xcore.main) v(xdut.xcore.shadow)
 .save v(inj_top0) v(inj_top1) v(inj_top2) v(inj_top3) v(inj_top4) v(inj_bottom0) v(inj_bottom1) v(inj_bottom2) v(inj_bottom3) v(inj_bottom4)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata race.txt v(clk) v(response) v(flag) v(valid) v(xdut.path_top) v(xdut.path_bottom) v(xdut.done) v(xdut.vgated) v(inj_top0) v(inj_top1) v(inj_top2) v(inj_top3) v(inj_top4) v(inj_bottom0) v(inj_bottom1) v(inj_bottom2) v(inj_bottom3) v(inj_bottom4)
+wrdata race.txt v(clk) v(response) v(flag) v(valid) v(xdut.path_top) v(xdut.path_bottom) v(xdut.done) v(xdut.vgated) v(xdut.xcore.main) v(xdut.xcore.shadow) v(inj_top0) v(inj_top1) v(inj_top2) v(inj_top3) v(inj_top4) v(inj_bottom0) v(inj_bottom1) v(inj_bottom2) v(inj_bottom3) v(inj_bottom4)
 .endc
 .end

@@ -1,12 +1,13 @@
-wake: whole macro, sleep released just after a clk rise, rail collapsed at release
+wake: whole macro released from sleep with the gated rail collapsed, first race won by the top path
 .include cells/kazrace_chain.spice
 .include cells/kazrace_core.spice
 .include cells/kazrace.spice
 .include benches/host_input.spice
 
 * RELEASE PHASE
-* clk rises at 2 ns and every 20 ns after, with 55% duty. Sleep drops 0.1 ns after a rise,
-* so that ready waits a whole cycle for the next rise.
+* clk rises at 2 ns and every 20 ns after, with 55% duty. By default sleep drops 0.1 ns after a
+* rise, so that ready waits a whole cycle for the next rise. A release at 1.9 ns, 0.1 ns before
+* a rise, is the worst phase found for the armed latch.
 .param release_ns=2.1
 
 * SUPPLIES
@@ -32,6 +33,9 @@ vc12 c12_host 0 {vdd}
 vc13 c13_host 0 0
 vc14 c14_host 0 0
 vc15 c15_host 0 {vdd}
+* CODES
+* Eight steps on the bottom path give the first race after release a defined winner, so the
+* response must be 1 as valid rises.
 vinj_top0 inj_top0_host 0 0
 vinj_top1 inj_top1_host 0 0
 vinj_top2 inj_top2_host 0 0
@@ -40,7 +44,7 @@ vinj_top4 inj_top4_host 0 0
 vinj_bottom0 inj_bottom0_host 0 0
 vinj_bottom1 inj_bottom1_host 0 0
 vinj_bottom2 inj_bottom2_host 0 0
-vinj_bottom3 inj_bottom3_host 0 0
+vinj_bottom3 inj_bottom3_host 0 {vdd}
 vinj_bottom4 inj_bottom4_host 0 0
 
 * SOURCE IMPEDANCE
@@ -84,11 +88,12 @@ xvalid valid host 0 host_input
 * The run starts from the sleep operating point with the gated rail held collapsed at 0 V,
 * since with the rail floating the operating point does not converge at the slow corner.
 .ic v(xdut.vgated)=0
-.save v(sleep) v(clk) v(valid) v(xdut.vgated) v(xdut.ready) v(xdut.done)
+.save v(sleep) v(clk) v(valid) v(response) v(xdut.vgated) v(xdut.ready) v(xdut.done)
+.save v(inj_top0) v(inj_top1) v(inj_top2) v(inj_top3) v(inj_top4) v(inj_bottom0) v(inj_bottom1) v(inj_bottom2) v(inj_bottom3) v(inj_bottom4)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(sleep) v(clk) v(valid) v(xdut.vgated) v(xdut.ready) v(xdut.done)
+wrdata wake.txt v(sleep) v(clk) v(valid) v(response) v(xdut.vgated) v(xdut.ready) v(xdut.done) v(inj_top0) v(inj_top1) v(inj_top2) v(inj_top3) v(inj_top4) v(inj_bottom0) v(inj_bottom1) v(inj_bottom2) v(inj_bottom3) v(inj_bottom4)
 .endc
 .end

@@ -1,5 +1,3 @@
-"""Energy bench: supply and input energy per response over whole clock cycles."""
-
 import os
 import sys
 
@@ -19,9 +17,21 @@ def integral(wave, start, stop, clip=False):
     return total
 
 
+def check_responses(waves, rises, vdd):
+    """Every integrated cycle made exactly one response, and valid was high when it closed."""
+    done, valid = waves["v(xdut.done)"], waves["v(valid)"]
+    for opening, closing in zip(rises, rises[1:]):
+        count = len(done.crossings(vdd / 2, "rise", opening, closing))
+        if count != 1:
+            raise MeasureError(f"{count} done rises in the cycle from {opening * 1e9:.2f} to {closing * 1e9:.2f} ns")
+        if valid.level(closing, vdd) != 1:
+            raise MeasureError(f"valid is not high at the clk rise at {closing * 1e9:.2f} ns")
+
+
 def measure(waves, vdd):
-    if "v(clk)" not in waves or "i(vdd)" not in waves:
-        raise MeasureError("waves missing: v(clk) and i(vdd) are needed")
+    missing = [name for name in ("v(clk)", "i(vdd)", "v(xdut.done)", "v(valid)") if name not in waves]
+    if missing:
+        raise MeasureError("waves missing: " + ", ".join(missing))
     meters = [name for name in waves if name.startswith("i(vmeter_")]
     if not meters:
         raise MeasureError("no input meters in the waves")
@@ -29,6 +39,7 @@ def measure(waves, vdd):
     cycles = len(rises) - 1 - WARM_UP_CYCLES
     if cycles < 1:
         raise MeasureError(f"{len(rises)} clk rises: no whole cycle after the warm-up")
+    check_responses(waves, rises[WARM_UP_CYCLES:], vdd)
     start, stop = rises[WARM_UP_CYCLES], rises[-1]
     # the supply source's current flows into its positive node, so the macro's draw is its negative
     supply_energy = -vdd * integral(waves["i(vdd)"], start, stop)

@@ -1,5 +1,3 @@
-"""Race bench: right responses, response time and skew spread of the whole macro."""
-
 import os
 import sys
 
@@ -22,14 +20,37 @@ def cycles(clk, vdd):
     return pairs
 
 
+def judge(bit, flag_bit, valid_bit, main_bit, shadow_bit, skew):
+    """Reasons why one host sample is wrong; empty when it is right."""
+    reasons = []
+    if valid_bit != 1:
+        reasons.append("valid low or mid-rail")
+    if bit is None:
+        reasons.append("response mid-rail")
+    if flag_bit is None:
+        reasons.append("flag mid-rail")
+    if main_bit is None or shadow_bit is None:
+        reasons.append("main or shadow mid-rail at done")
+    else:
+        if flag_bit is not None and flag_bit != main_bit ^ shadow_bit:
+            reasons.append(f"flag {flag_bit} against main {main_bit} xor shadow {shadow_bit}")
+        if bit is not None and bit != shadow_bit:
+            reasons.append(f"response {bit} against shadow {shadow_bit}")
+    if bit is not None:
+        if (skew > SKEW_DEADBAND and bit != 1) or (skew < -SKEW_DEADBAND and bit != 0):
+            reasons.append("response against the skew sign")
+    return reasons
+
+
 def measure(waves, vdd, responses):
-    needed = ["v(clk)", "v(response)", "v(valid)", "v(xdut.path_top)", "v(xdut.path_bottom)",
-              "v(xdut.done)", "v(xdut.vgated)"] + CODE_PINS
+    needed = ["v(clk)", "v(response)", "v(flag)", "v(valid)", "v(xdut.path_top)", "v(xdut.path_bottom)",
+              "v(xdut.done)", "v(xdut.vgated)", "v(xdut.xcore.main)", "v(xdut.xcore.shadow)"] + CODE_PINS
     missing = [name for name in needed if name not in waves]
     if missing:
         raise MeasureError("waves missing: " + ", ".join(missing))
     top, bottom = waves["v(xdut.path_top)"], waves["v(xdut.path_bottom)"]
-    response, valid, done = waves["v(response)"], waves["v(valid)"], waves["v(xdut.done)"]
+    response, flag, valid, done = waves["v(response)"], waves["v(flag)"], waves["v(valid)"], waves["v(xdut.done)"]
+    core_main, core_shadow = waves["v(xdut.xcore.main)"], waves["v(xdut.xcore.shadow)"]
     rail = waves["v(xdut.vgated)"]
 
     races = cycles(waves["v(clk)"], vdd)
@@ -50,14 +71,19 @@ def measure(waves, vdd, responses):
             wrong += 1
             continue
         skew = arrival_bottom - arrival_top
+
+        # PINS AT THE HOST SAMPLE
         bit = response.level(sample, vdd)
-        flagged = valid.level(sample, vdd)
-        expected = None
-        if skew > SKEW_DEADBAND:
-            expected = 1
-        elif skew < -SKEW_DEADBAND:
-            expected = 0
-        bad = bit is None or flagged != 1 or (expected is not None and bit != expected)
+        flag_bit = flag.level(sample, vdd)
+        valid_bit = valid.level(sample, vdd)
+
+        # CORE DECISIONS AS REGISTERED
+        rail_at_done = rail.at(finished)
+        main_bit = core_main.level(finished, rail_at_done)
+        shadow_bit = core_shadow.level(finished, rail_at_done)
+
+        reasons = judge(bit, flag_bit, valid_bit, main_bit, shadow_bit, skew)
+        bad = bool(reasons)
         wrong += bad
         if bad:
             # a late or wrong response is followed up to the next launch, so its time shows beyond the cycle
@@ -74,8 +100,9 @@ def measure(waves, vdd, responses):
             code_zero_skews.append(skew)
         low = min(rail.value[index] for index, when in enumerate(rail.time) if launch <= when <= finished)
         droop = max(droop, rail.at(launch) - low)
-        print(f"response {number}: skew {skew * 1e12:+.2f} ps, response {bit}, valid {flagged}, "
-              f"time {(settle - start) * 1e9:.2f} ns{'  WRONG' if bad else ''}", file=sys.stderr)
+        print(f"response {number}: skew {skew * 1e12:+.2f} ps, main {main_bit}, shadow {shadow_bit}, "
+              f"response {bit}, flag {flag_bit}, valid {valid_bit}, time {(settle - start) * 1e9:.2f} ns"
+              + ("  WRONG: " + ", ".join(reasons) if bad else ""), file=sys.stderr)
 
     if not times:
         raise MeasureError("no response arrived")

@@ -1,5 +1,3 @@
-"""Wake bench: sleep release to the first valid response, with the gated rail's power-up."""
-
 import os
 import sys
 
@@ -7,14 +5,33 @@ from measure.waves import MeasureError, main, read_wrdata, report, run_dir, supp
 
 COLLAPSED_SHARE = 0.1
 RAIL_SHARE = 0.95
+TOP_PINS = [f"v(inj_top{bit})" for bit in range(5)]
+BOTTOM_PINS = [f"v(inj_bottom{bit})" for bit in range(5)]
+
+
+def step(waves, when, vdd):
+    """Signed injector step: positive delays the bottom path."""
+    codes = []
+    for pins in (TOP_PINS, BOTTOM_PINS):
+        value = 0
+        for bit, pin in enumerate(pins):
+            level = waves[pin].level(when, vdd)
+            if level is None:
+                raise MeasureError(f"{pin} is not at a full level at {when:g} s")
+            value += level << bit
+        codes.append(value)
+    if codes[0] and codes[1]:
+        raise MeasureError("injector codes on both paths")
+    return codes[1] - codes[0]
 
 
 def measure(waves, vdd):
-    needed = ["v(sleep)", "v(clk)", "v(valid)", "v(xdut.vgated)", "v(xdut.ready)", "v(xdut.done)"]
+    needed = ["v(sleep)", "v(clk)", "v(valid)", "v(response)", "v(xdut.vgated)", "v(xdut.ready)",
+              "v(xdut.done)"] + TOP_PINS + BOTTOM_PINS
     missing = [name for name in needed if name not in waves]
     if missing:
         raise MeasureError("waves missing: " + ", ".join(missing))
-    sleep, clk, valid = waves["v(sleep)"], waves["v(clk)"], waves["v(valid)"]
+    sleep, clk, valid, response = waves["v(sleep)"], waves["v(clk)"], waves["v(valid)"], waves["v(response)"]
     rail, ready, done = waves["v(xdut.vgated)"], waves["v(xdut.ready)"], waves["v(xdut.done)"]
     threshold = vdd / 2
 
@@ -38,14 +55,26 @@ def measure(waves, vdd):
     early = valid.value[0] >= threshold or any(when < first_done for when in rises)
     valid_rise = rises[-1] if rises else valid.time[0]
 
+    # the first race has a defined winner, which the response pin must show as valid rises
+    signed_step = step(waves, launch, vdd)
+    if signed_step == 0:
+        raise MeasureError("the injector codes are 0, so the first race has no defined winner")
+    expected = 1 if signed_step > 0 else 0
+    bit = response.level(valid_rise, vdd)
+    wrong = int(not rises or bit != expected)
+    if wrong:
+        print(f"response is {bit if bit is not None else 'mid-rail'} as valid rises at {valid_rise * 1e9:.2f} ns, "
+              f"expected {expected} for a step of {signed_step:+d}", file=sys.stderr)
+
     print(f"release {release * 1e9:.2f} ns, ready {ready_rise * 1e9:.2f} ns, launch {launch * 1e9:.2f} ns, "
-          f"done {first_done * 1e9:.2f} ns, valid {valid_rise * 1e9:.2f} ns", file=sys.stderr)
+          f"done {first_done * 1e9:.2f} ns, valid {valid_rise * 1e9:.2f} ns, response {bit}", file=sys.stderr)
     return {
         "wake_ns": (valid_rise - release) * 1e9,
         "rail_at_release_v": rail_at_release,
         "rail_95_ns": (rail_up - release) * 1e9,
         "droop_mv": droop * 1e3,
         "early_valid": int(early),
+        "response_errors": wrong,
     }
 
 

@@ -19,9 +19,24 @@ def clock(count):
     return edges(0, changes, VDD)
 
 
-def bench(supply_ma, input_pulse_ma, stop_ns=126):
+def responses(count, skip=None, extra=None, valid_low_from=None):
+    """done rises 13 ns into each cycle and falls at the next clk rise; valid high from the first done."""
+    done, valid = [], [(18 * NS, 1)]
+    for k in range(count):
+        if k == extra:
+            done += [((18 + 20 * k) * NS, 1), ((19 + 20 * k) * NS, 0), ((21 + 20 * k) * NS, 1),
+                     ((25 + 20 * k) * NS, 0)]
+        elif k != skip:
+            done += [((18 + 20 * k) * NS, 1), ((25 + 20 * k) * NS, 0)]
+    if valid_low_from is not None:
+        valid.append((valid_low_from * NS, 0))
+    return edges(0, done, VDD), edges(0, valid, VDD)
+
+
+def bench(supply_ma, input_pulse_ma, stop_ns=126, skip=None, extra=None, valid_low_from=None):
     """Constant supply draw; each input meter carries +pulse then -pulse for 1 ns each cycle."""
     stop = stop_ns * NS
+    done, valid = responses(7, skip, extra, valid_low_from)
     pulses = []
     for k in range(7):
         base = (6 + 20 * k) * NS
@@ -32,6 +47,8 @@ def bench(supply_ma, input_pulse_ma, stop_ns=126):
         "v(clk)": clock(7),
         "i(vdd)": [(0, -supply_ma * 1e-3), (stop, -supply_ma * 1e-3)],
         "i(vmeter_clk)": [(0, 0)] + pulses + [(stop, 0)],
+        "v(xdut.done)": done,
+        "v(valid)": valid,
     }
     return waves(named, stop, step=0.01 * NS)
 
@@ -53,6 +70,25 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(figures["energy_pj"], 1.2, delta=0.05)
 
 
+class Responses(unittest.TestCase):
+    def test_missing_done_fails(self):
+        with self.assertRaises(MeasureError):
+            measure(bench(1.0, 0.0, skip=4), VDD)
+
+    def test_two_dones_in_a_cycle_fail(self):
+        with self.assertRaises(MeasureError):
+            measure(bench(1.0, 0.0, extra=3), VDD)
+
+    def test_valid_low_at_a_closing_rise_fails(self):
+        with self.assertRaises(MeasureError):
+            measure(bench(1.0, 0.0, valid_low_from=100), VDD)
+
+    def test_warm_up_cycles_are_not_judged(self):
+        # a missing done and valid low during the warm-up are allowed
+        figures = measure(bench(1.0, 0.0, skip=0), VDD)
+        self.assertAlmostEqual(figures["supply_pj"], 24.0, delta=0.1)
+
+
 class BadInput(unittest.TestCase):
     def test_no_whole_cycle_fails(self):
         with self.assertRaises(MeasureError):
@@ -63,6 +99,13 @@ class BadInput(unittest.TestCase):
         del data["i(vdd)"]
         with self.assertRaises(MeasureError):
             measure(data, VDD)
+
+    def test_missing_done_or_valid_fails(self):
+        for name in ("v(xdut.done)", "v(valid)"):
+            data = bench(1.0, 0.0)
+            del data[name]
+            with self.assertRaises(MeasureError):
+                measure(data, VDD)
 
     def test_missing_meters_fail(self):
         data = bench(1.0, 0.0)

@@ -13,12 +13,18 @@ NS = 1e-9
 PS = 1e-12
 
 
-def macro(skews, responses, settle_ns=None, valid_from=0, codes=None, stop_ns=None):
-    """Eight cycles of 20 ns: clk rises at 5 + 20k ns, falls 11 ns later; paths arrive 1 ns after."""
+def macro(skews, responses, settle_ns=None, valid_from=0, codes=None, stop_ns=None, mains=None, shadows=None,
+          flags=None):
+    """Eight cycles of 20 ns: clk rises at 5 + 20k ns, falls 11 ns later; paths arrive 1 ns after.
+    main and shadow decide 0.2 and 0.4 ns after the later arrival, done rises 0.5 ns after it, and
+    the registered response and flag reach the pins at settle_ns into the cycle."""
     count = len(skews)
     settle_ns = settle_ns or [13.0] * count
     codes = codes or [0] * (count - 2) + [16] * 2
-    clk, top, bottom, done, response, rail = [], [], [], [], [], []
+    mains = mains if mains is not None else list(responses)
+    shadows = shadows if shadows is not None else list(responses)
+    flags = flags if flags is not None else [main ^ shadow for main, shadow in zip(mains, shadows)]
+    clk, top, bottom, done, response, flag, main, shadow = [], [], [], [], [], [], [], []
     code_changes = []
     for k in range(count + 1):
         rise = (5 + 20 * k) * NS
@@ -33,7 +39,10 @@ def macro(skews, responses, settle_ns=None, valid_from=0, codes=None, stop_ns=No
         top.append((arrival - skews[k] / 2, 1))
         bottom.append((arrival + skews[k] / 2, 1))
         done.append((arrival + 0.5 * NS, 1))
+        main.append((arrival + 0.2 * NS, mains[k]))
+        shadow.append((arrival + 0.4 * NS, shadows[k]))
         response.append((rise + settle_ns[k] * NS, responses[k]))
+        flag.append((rise + settle_ns[k] * NS, flags[k]))
         code_changes.append((rise, codes[k]))
     stop = (stop_ns or (5 + 20 * count + 1)) * NS
     named = {
@@ -42,7 +51,10 @@ def macro(skews, responses, settle_ns=None, valid_from=0, codes=None, stop_ns=No
         "v(xdut.path_bottom)": edges(0, bottom, VDD),
         "v(xdut.done)": edges(0, done, VDD),
         "v(response)": edges(0, response, VDD),
+        "v(flag)": edges(0, flag, VDD),
         "v(valid)": edges(0, [(valid_from * NS + 1 * NS, 1)], VDD),
+        "v(xdut.xcore.main)": edges(0, main, VDD),
+        "v(xdut.xcore.shadow)": edges(0, shadow, VDD),
         "v(xdut.vgated)": [(0, VDD), (stop, VDD)],
     }
     for pin in CODE_PINS:
@@ -103,16 +115,55 @@ class KnownAnswers(unittest.TestCase):
         self.assertGreater(figures["response_time_ns"], 20.0)
 
 
+    def test_flag_stuck_low_with_a_disagreement_counts(self):
+        # race 5 is a tie inside the deadband: main 1, shadow 0, response 0 is right only with flag 1
+        mains = list(self.right)
+        mains[4] = 1
+        figures = measure(macro(self.skews, self.right, mains=mains, flags=[0] * 8), VDD, 8)
+        self.assertEqual(figures["wrong_responses"], 1)
+        self.assertEqual(measure(macro(self.skews, self.right, flags=[0] * 8), VDD, 8)["wrong_responses"], 0)
+
+    def test_flag_stuck_high_with_agreement_counts(self):
+        figures = measure(macro(self.skews, self.right, flags=[1] * 8), VDD, 8)
+        self.assertEqual(figures["wrong_responses"], 8)
+
+    def test_flagged_race_with_the_shadow_response_is_right(self):
+        # main wrong at the tie inside the deadband, shadow right: flag 1 and the shadow's response
+        mains = list(self.right)
+        mains[4] = 1
+        figures = measure(macro(self.skews, self.right, mains=mains), VDD, 8)
+        self.assertEqual(figures["wrong_responses"], 0)
+
+    def test_response_following_main_when_flagged_counts(self):
+        mains = list(self.right)
+        mains[4] = 1
+        responses = list(self.right)
+        responses[4] = 1
+        figures = measure(macro(self.skews, responses, mains=mains, flags=[0, 0, 0, 0, 1, 0, 0, 0]), VDD, 8)
+        self.assertEqual(figures["wrong_responses"], 1)
+
+    def test_flag_mid_rail_counts(self):
+        data = macro(self.skews, self.right)
+        data["v(flag)"].value = [VDD / 2] * len(data["v(flag)"].value)
+        self.assertEqual(measure(data, VDD, 8)["wrong_responses"], 8)
+
+    def test_core_undecided_at_done_counts(self):
+        data = macro(self.skews, self.right)
+        data["v(xdut.xcore.shadow)"].value = [VDD / 2] * len(data["v(xdut.xcore.shadow)"].value)
+        self.assertEqual(measure(data, VDD, 8)["wrong_responses"], 8)
+
+
 class BadInput(unittest.TestCase):
     def test_too_few_cycles_fail(self):
         with self.assertRaises(MeasureError):
             measure(macro([5 * PS] * 4, [1] * 4), VDD, 8)
 
     def test_missing_wave_fails(self):
-        data = macro([5 * PS] * 8, [1] * 8)
-        del data["v(valid)"]
-        with self.assertRaises(MeasureError):
-            measure(data, VDD, 8)
+        for name in ("v(valid)", "v(flag)", "v(xdut.xcore.main)", "v(xdut.xcore.shadow)"):
+            data = macro([5 * PS] * 8, [1] * 8)
+            del data[name]
+            with self.assertRaises(MeasureError):
+                measure(data, VDD, 8)
 
     def test_post_script_fails_without_file(self):
         with tempfile.TemporaryDirectory() as folder:
