@@ -1,5 +1,3 @@
-"""Arbiter offset bench: skews at which main and shadow flip, and a race between them."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Injector bench: skew at the core inputs for every signed step from -31 to +31."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Sleep bench: supply and input leakage of the whole macro with the gated rail collapsed."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Waveform measurements shared by the kazrace benches."""
-
 import math
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Piecewise-linear test waves with known crossings."""
-
 from measure.waves import Wave
 
 
