@@ -3,13 +3,13 @@ arbiter: core on the gated rail, two chain-end stages launched skew_ps apart bes
 .include cells/kazrace_core.spice
 
 .param skew_ps=0.5
-.param race=1n
+.param race=0.4n
 
 * SUPPLY AND HEADER
 vdd vdd 0 {vdd}
 vsleep sleep_host 0 0
 rsleep sleep_host sleep 200
-vclk clk_host 0 pwl(0 0 0.2n 0 0.27n {vdd} {race-70p} {vdd} {race} 0)
+vclk clk_host 0 pwl(0 0 50p 0 120p {vdd} {race-70p} {vdd} {race} 0)
 rclk clk_host clk 200
 xpower clk sleep response_gated flag_gated valid_gated done ready response flag valid vdd vgated 0 kazrace_power
 
@@ -38,6 +38,10 @@ xload_top aggressor_top 0 0 0 0 0 vgated 0 kazrace_injector
 xload_bottom aggressor_bottom 0 0 0 0 0 vgated 0 kazrace_injector
 
 .option method=gear reltol=1e-4
+* The capacitor nodes of open injector units float behind their switches, held only by
+* leakage, and at ss, 1.32 V, -40 C the operating point fails on them. A 1e12 ohm shunt on
+* every node (at most 1.3 pA) gives them a path.
+.option rshunt=1e12
 
 * PREVIOUS DECISION
 * Both samplers start from the decision opposite to the expected one, so every run shows
@@ -46,13 +50,20 @@ xload_bottom aggressor_bottom 0 0 0 0 0 vgated 0 kazrace_injector
 .ic v(xcore.xarbiter.hold_top)={skew_ps > 0 ? 0 : vdd} v(xcore.xarbiter.hold_bottom)={skew_ps > 0 ? vdd : 0}
 .ic v(xcore.xshadow.hold_top)={skew_ps > 0 ? 0 : vdd} v(xcore.xshadow.hold_bottom)={skew_ps > 0 ? vdd : 0}
 
-.save v(vgated) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock) v(xcore.main) v(xcore.shadow) v(response_core) v(flag_core) v(done)
-.tran 1p {race+2.6n} 0 2p
+* ALWAYS-ON LATCHES
+* Set as after a release from sleep with clk low: armed, the others cleared.
+.ic v(xpower.armed)={vdd} v(xpower.armed_b)=0 v(ready)=0 v(xpower.ready_b)={vdd}
+.ic v(xpower.started)=0 v(xpower.started_b)={vdd} v(xpower.valid_latch)=0 v(xpower.valid_latch_b)={vdd}
+
+.save v(vgated) v(in_top) v(in_bottom) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock) v(xcore.main) v(xcore.shadow) v(response_core) v(flag_core) v(done)
+* The decision needs the 2 ps step, so the run is kept short instead: the race starts 0.4 ns in,
+* and the run ends 2.2 ns later, about 0.5 ns after done at the slow corner.
+.tran 1p {race+2.2n} 0 2p
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata arbiter.txt v(vgated) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock) v(xcore.main) v(xcore.shadow) v(response_core) v(flag_core) v(done)
+wrdata arbiter.txt v(vgated) v(in_top) v(in_bottom) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock) v(xcore.main) v(xcore.shadow) v(response_core) v(flag_core) v(done)
 .endc
 .end

@@ -38,12 +38,21 @@ xload_top aggressor_top 0 0 0 0 0 vgated 0 kazrace_injector
 xload_bottom aggressor_bottom 0 0 0 0 0 vgated 0 kazrace_injector
 
 .option method=gear reltol=1e-4
+* The capacitor nodes of open injector units float behind their switches, held only by
+* leakage, and at ss, 1.32 V, -40 C the operating point fails on them. A 1e12 ohm shunt on
+* every node (at most 1.3 pA) gives them a path.
+.option rshunt=1e12
 
 * PREVIOUS DECISION
 * Both samplers start from 0, so that the flips are found from one state and the operating
 * point stays off the hold latches' balance point.
 .ic v(xcore.xarbiter.hold_top)=0 v(xcore.xarbiter.hold_bottom)={vdd}
 .ic v(xcore.xshadow.hold_top)=0 v(xcore.xshadow.hold_bottom)={vdd}
+
+* ALWAYS-ON LATCHES
+* Set as after a release from sleep with clk low: armed, the others cleared.
+.ic v(xpower.armed)={vdd} v(xpower.armed_b)=0 v(ready)=0 v(xpower.ready_b)={vdd}
+.ic v(xpower.started)=0 v(xpower.started_b)={vdd} v(xpower.valid_latch)=0 v(xpower.valid_latch_b)={vdd}
 
 .save v(vgated) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.main) v(xcore.shadow) v(response_core) v(flag_core) v(done)
 
@@ -57,10 +66,11 @@ setplot const
 * then -span and +span where they do not bracket both flips. A span end with the wrong
 * decision ends the search, and the record then shows no flip. Each bracket is halved down
 * to the resolution, and while the two still overlap their common part is halved down to
-* the finest step, so that main and shadow are told apart wherever the solver can.
+* the finest step. A disagreement window narrower than 1e-3 ps would lie far inside the
+* thermal jitter of a race, so the search stops there.
 let span = 20
 let resolution = 2e-3
-let finest = 1e-5
+let finest = 1e-3
 let low_main = -span
 let high_main = span
 let low_shadow = -span

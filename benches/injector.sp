@@ -49,11 +49,20 @@ xcore in_top in_bottom inj_top0 inj_top1 inj_top2 inj_top3 inj_top4 inj_bottom0 
 xcontrol clk ready response_core flag_core done launch response_gated flag_gated valid_gated vgated 0 kazrace_control
 
 .option method=gear reltol=1e-4
+* The capacitor nodes of open injector units float behind their switches, held only by
+* leakage, and at ss, 1.32 V, -40 C the operating point fails on them. A 1e12 ohm shunt on
+* every node (at most 1.3 pA) gives them a path.
+.option rshunt=1e12
 
 * SAMPLER STATES
 * Set so that the operating point stays off the hold latches' balance point.
 .ic v(xcore.xarbiter.hold_top)=0 v(xcore.xarbiter.hold_bottom)={vdd}
 .ic v(xcore.xshadow.hold_top)=0 v(xcore.xshadow.hold_bottom)={vdd}
+
+* ALWAYS-ON LATCHES
+* Set as after a release from sleep with clk low: armed, the others cleared.
+.ic v(xpower.armed)={vdd} v(xpower.armed_b)=0 v(ready)=0 v(xpower.ready_b)={vdd}
+.ic v(xpower.started)=0 v(xpower.started_b)={vdd} v(xpower.valid_latch)=0 v(xpower.valid_latch_b)={vdd}
 
 .save v(vgated) v(launch_top) v(in_top) v(in_bottom) v(inj_top0) v(inj_top1) v(inj_top2) v(inj_top3) v(inj_top4) v(inj_bottom0) v(inj_bottom1) v(inj_bottom2) v(inj_bottom3) v(inj_bottom4)
 .tran 1p {64*period} 0 5p

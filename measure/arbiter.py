@@ -1,17 +1,9 @@
-"""Arbiter bench: settle time, flag errors, latch time constant and decision of one race."""
-
 import os
-import sys
 
-from measure.waves import MeasureError, main, read_wrdata, regeneration_tau, report, run_dir
+from measure.waves import MeasureError, main, read_wrdata, report, run_dir
 
-NEEDED = ["v(vgated)", "v(in_top)", "v(in_bottom)", "v(xcore.q)", "v(xcore.qb)", "v(xcore.arbiter_clock)",
-          "v(xcore.xshadow.shadow_clock)", "v(xcore.main)", "v(xcore.shadow)", "v(response_core)",
-          "v(flag_core)", "v(done)"]
-
-# The latch is fitted over one decade of |q - qb| growth, inside its small-signal range.
-TAU_LOW = 0.025
-TAU_HIGH = 0.25
+NEEDED = ["v(vgated)", "v(in_top)", "v(in_bottom)", "v(xcore.arbiter_clock)", "v(xcore.xshadow.shadow_clock)",
+          "v(xcore.main)", "v(xcore.shadow)", "v(response_core)", "v(flag_core)", "v(done)"]
 
 
 def decision(wave, when, rail):
@@ -35,9 +27,17 @@ def measure(waves):
     both = max(arrival_top, arrival_bottom)
     clock = waves["v(xcore.arbiter_clock)"].first_crossing(rail / 2, "rise", both)
 
+    # The bench presets the samplers against the expected decision, so a response that never
+    # left its preset level shows a run in which nothing was decided.
     response = waves["v(response_core)"]
-    if response.level(stop, rail) is None:
+    final = response.level(stop, rail)
+    if final is None:
         raise MeasureError("response is not at a full level at the end of the run")
+    preset = response.level(clock, rail)
+    if preset is None:
+        raise MeasureError("response is not at a full level at the arbiter clock")
+    if preset == final:
+        raise MeasureError(f"response never left its preset level {preset}")
     settled = response.settled(rail, clock, stop)
     shadow_clock = waves["v(xcore.xshadow.shadow_clock)"].first_crossing(rail / 2, "rise", clock)
     done = waves["v(done)"].first_crossing(rail / 2, "rise", clock)
@@ -48,21 +48,9 @@ def measure(waves):
     full = all(bit in (0, 1) for bit in (main_bit, shadow_bit, flag_bit))
     flag_error = 0 if full and flag_bit == (main_bit ^ shadow_bit) else 1
 
-    figures = {
+    return {
         "settle_ns": (settled - clock) * 1e9,
         "flag_errors": flag_error,
-    }
-
-    # At a large skew the first input has split q and qb before the second arrives, so the latch
-    # never regenerates from a small imbalance and has no time constant to fit.
-    difference = waves["v(xcore.q)"] - waves["v(xcore.qb)"]
-    split = abs(difference.at(both))
-    if split < TAU_LOW:
-        figures["tau_ps"] = regeneration_tau(difference, TAU_LOW, TAU_HIGH, both) * 1e12
-    else:
-        print(f"no tau: |q - qb| is {split:.3f} V when the later input arrives", file=sys.stderr)
-
-    return figures | {
         "main": main_bit,
         "shadow": shadow_bit,
         "skew_measured_ps": (arrival_bottom - arrival_top) * 1e12,

@@ -1,4 +1,3 @@
-import math
 import os
 import subprocess
 import sys
@@ -16,22 +15,7 @@ STOP = 4 * NS
 STEP = 1 * PS
 
 
-def regeneration(start, tau, initial, sign):
-    """q and qb splitting from vdd/2 as initial * exp((t - start) / tau), clipped at the rails."""
-    grid = [index * STEP for index in range(int(round(STOP / STEP)) + 1)]
-    q, qb = [], []
-    for when in grid:
-        if when < start:
-            split = 0.0
-        else:
-            split = min(initial * math.exp((when - start) / tau), VDD)
-        q.append(VDD / 2 - sign * split / 2)
-        qb.append(VDD / 2 + sign * split / 2)
-    return Wave(grid, q, "q"), Wave(grid, qb, "qb")
-
-
-def race(skew=2 * PS, tau=40 * PS, main=1, shadow=1, flag=0, response_changes=None, flag_level=None,
-         done_ns=1.0, split_start=1.05 * NS, split=1e-3):
+def race(skew=2 * PS, main=1, shadow=1, flag=0, response_changes=None, flag_level=None, done_ns=1.0):
     clock = 1.2 * NS
     response_changes = response_changes or [(clock + 0.3 * NS, 1)]
     named = {
@@ -48,22 +32,10 @@ def race(skew=2 * PS, tau=40 * PS, main=1, shadow=1, flag=0, response_changes=No
     }
     if flag_level is not None:
         named["v(flag_core)"] = [(0, 0), (STOP, flag_level)]
-    data = waves(named, STOP, STEP)
-    data["v(xcore.q)"], data["v(xcore.qb)"] = regeneration(split_start, tau, split, 1 if main else -1)
-    return data
+    return waves(named, STOP, STEP)
 
 
 class KnownAnswers(unittest.TestCase):
-    def test_tau_of_an_exponential(self):
-        for tau in (30 * PS, 90 * PS):
-            self.assertAlmostEqual(measure(race(tau=tau))["tau_ps"], tau / PS, delta=0.02 * tau / PS)
-
-    def test_no_tau_when_split_before_the_later_input(self):
-        figures = measure(race(skew=40 * PS, split_start=1.0 * NS, split=0.05))
-        self.assertNotIn("tau_ps", figures)
-        self.assertEqual(figures["flag_errors"], 0)
-        self.assertIn("tau_ps", measure(race(skew=0.5 * PS)))
-
     def test_skew_is_bottom_minus_top(self):
         self.assertAlmostEqual(measure(race(skew=3 * PS))["skew_measured_ps"], 3.0, delta=0.05)
         self.assertAlmostEqual(measure(race(skew=-7 * PS))["skew_measured_ps"], -7.0, delta=0.05)
@@ -101,9 +73,19 @@ class KnownAnswers(unittest.TestCase):
 class BadInput(unittest.TestCase):
     def test_missing_wave_fails(self):
         data = race()
-        del data["v(xcore.qb)"]
+        del data["v(xcore.xshadow.shadow_clock)"]
         with self.assertRaises(MeasureError):
             measure(data)
+
+    def test_response_left_at_its_preset_level_fails(self):
+        with self.assertRaises(MeasureError):
+            measure(race(response_changes=[(0.1 * NS, 1)]))
+        with self.assertRaises(MeasureError):
+            measure(race(response_changes=[(0.1 * NS, 0)]))
+
+    def test_response_mid_rail_at_the_clock_fails(self):
+        with self.assertRaises(MeasureError):
+            measure(race(response_changes=[(1.2 * NS, 1)]))
 
     def test_response_not_at_a_full_level_fails(self):
         data = race()
