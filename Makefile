@@ -2,7 +2,7 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := race arbiter arbiter_offset injector sleep wake energy
+BENCHES := race arbiter tau strike arbiter_offset injector chain sleep wake energy
 CORNERS := tt slow fast
 BENCH ?= race
 CORNER ?= tt
