@@ -73,15 +73,21 @@ istrike_qb strike_qb 0 pwl(0 0 {strike_at} 0 {strike_at+5p} {skew_ps > 0 ? strik
 
 .save v(vgated) v(clk) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock)
 .save v(xcore.main) v(xcore.shadow) v(done) v(response) v(flag) v(valid) i(vmeter_q) i(vmeter_qb)
+.save v(xcore.xarbiter.sense_top) v(xcore.xarbiter.sense_bottom) v(main_split)
+
+* MAIN DECISION PROBE
+* The main sampler has decided once one sense node has fallen and the other stays up.
+bmain_split main_split 0 v=abs(v(xcore.xarbiter.sense_top)-v(xcore.xarbiter.sense_bottom))
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * RACES
-* For each sign of skew a race with no charge times the strike: it begins 3 ps after main
-* reaches its full level, since main settles only a few tens of ps before the shadow clock at
-* tt. The struck race then repeats it with the charge.
+* For each sign of skew a race with no charge times the strike: it begins 3 ps after the main
+* sampler has decided. main itself reaches its full level only after its hold latch and output
+* inverter, which at the slow corner is after the shadow clock. The struck race then repeats
+* it with the charge.
 echo "races at launch skews in ps" > strike.txt
 foreach skew 20 -20
   alterparam skew_ps = $skew
@@ -90,24 +96,19 @@ foreach skew 20 -20
   tran 1p 2.0n 0 2p
   let rail = v(vgated)[length(v(vgated)) - 1]
   let half = rail / 2
-  if $skew > 0
-    let full = 0.9 * rail
-    meas tran main_full when v(xcore.main)=$&full rise=last
-  else
-    let full = 0.1 * rail
-    meas tran main_full when v(xcore.main)=$&full fall=last
-  end
+  let split = 0.9 * rail
+  meas tran main_decided when v(main_split)=$&split rise=1
   meas tran shadow_rise when v(xcore.xshadow.shadow_clock)=$&half rise=1
-  let strike_time = main_full + 3p
+  let strike_time = main_decided + 3p
   set strike_start = "$&strike_time"
-  echo "probe at $skew ps: main full at $&main_full s, shadow clock at $&shadow_rise s"
+  echo "probe at $skew ps: main decided at $&main_decided s, shadow clock at $&shadow_rise s"
   destroy all
 
   alterparam strike_on = 1
   alterparam strike_at = $strike_start
   reset
   tran 1p 4.2n 0 2p
-  wrdata strike_{$skew}.txt v(vgated) v(clk) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock) v(xcore.main) v(xcore.shadow) v(done) v(response) v(flag) v(valid) i(vmeter_q) i(vmeter_qb)
+  wrdata strike_{$skew}.txt v(vgated) v(clk) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock) v(xcore.main) v(xcore.shadow) v(done) v(response) v(flag) v(valid) i(vmeter_q) i(vmeter_qb) v(xcore.xarbiter.sense_top) v(xcore.xarbiter.sense_bottom)
   echo "race $skew strike_{$skew}.txt" >> strike.txt
   destroy all
 end

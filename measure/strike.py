@@ -6,7 +6,7 @@ from measure.waves import MeasureError, main, read_wrdata, report, run_dir, supp
 
 NEEDED = ["v(vgated)", "v(clk)", "v(in_top)", "v(in_bottom)", "v(xcore.q)", "v(xcore.qb)", "v(xcore.arbiter_clock)",
           "v(xcore.xshadow.shadow_clock)", "v(xcore.main)", "v(xcore.shadow)", "v(done)", "v(response)", "v(flag)",
-          "v(valid)", "i(vmeter_q)", "i(vmeter_qb)"]
+          "v(valid)", "i(vmeter_q)", "i(vmeter_qb)", "v(xcore.xarbiter.sense_top)", "v(xcore.xarbiter.sense_bottom)"]
 
 # The pulse begins and ends where its meter passes this share of the peak.
 EDGE_SHARE = 0.05
@@ -81,12 +81,16 @@ def judge(waves, vdd):
     start, end, charge = pulse(waves[struck])
     if max(abs(value) for value in waves[spared].value) > EDGE_SHARE * max(waves[struck].value):
         raise MeasureError(f"{spared} carries current: the strike is on the wrong node")
+    # the main sampler's sense node on the winning side falls: sense_top when the top path wins
     core_main = waves["v(xcore.main)"]
-    main_full = core_main.settled(rail, clock, start) if core_main.level(start, rail) == natural else start
+    falling, staying = ("v(xcore.xarbiter.sense_top)", "v(xcore.xarbiter.sense_bottom)") if natural else \
+        ("v(xcore.xarbiter.sense_bottom)", "v(xcore.xarbiter.sense_top)")
+    decisions = waves[falling].crossings(0.1 * rail, "fall", clock)
+    decided = decisions[0] if decisions else start
     timing = {
         "skew_ps": skew * 1e12,
         "charge_fc": charge * 1e15,
-        "main_to_strike_ps": (start - main_full) * 1e12,
+        "main_to_strike_ps": (start - decided) * 1e12,
         "strike_to_shadow_ps": (shadow_clock - end) * 1e12,
     }
 
@@ -95,8 +99,8 @@ def judge(waves, vdd):
     reasons = []
     difference = waves["v(xcore.q)"] - waves["v(xcore.qb)"]
     before, sampled = difference.at(start), difference.at(shadow_clock)
-    if core_main.level(start, rail) != natural:
-        reasons.append(f"main not at its full level {natural} when the strike began")
+    if not decisions or decided > start or waves[staying].level(start, rail) != 1:
+        reasons.append(f"main sampler not decided for {natural} when the strike began")
     if abs(before) < DECIDED_SHARE * rail or (before < 0) != bool(natural):
         reasons.append(f"latch not decided for {natural} when the strike began (q - qb = {before:.3f} V)")
     if shadow_clock <= end:
@@ -144,7 +148,7 @@ def measure(races, vdd):
         errors += bool(reasons)
         timings.append(timing)
         print(f"launch {launch:+g} ps: skew {timing['skew_ps']:+.2f} ps, {timing['charge_fc']:.1f} fC, "
-              f"{timing['main_to_strike_ps']:.0f} ps after main settled, {timing['strike_to_shadow_ps']:.0f} ps "
+              f"{timing['main_to_strike_ps']:.0f} ps after main decided, {timing['strike_to_shadow_ps']:.0f} ps "
               f"before the shadow clock" + ("  WRONG: " + ", ".join(reasons) if reasons else ""), file=sys.stderr)
     if signs != {True, False}:
         raise MeasureError("the struck races do not cover both signs of skew")

@@ -16,13 +16,16 @@ STOP = 3.2 * NS
 PEAK = 6.67e-3
 
 
-def struck(skew_ps=20.0, main_ns=1.3, strike_ns=1.32, shadow_clock_ns=1.45, flips=True, flag_pin=1,
+def struck(skew_ps=20.0, decided_ns=1.3, main_ns=1.3, strike_ns=1.32, shadow_clock_ns=1.45, flips=True, flag_pin=1,
            response_pin=None, valid_pin=1, spared_ma=0.0):
-    """One race: the strike is 5 ps up, 10 ps flat and 5 ps down, and the latch flips 20 ps after it starts."""
+    """One race: the main sampler decides at decided_ns and main follows at main_ns; the strike is 5 ps
+    up, 10 ps flat and 5 ps down, and the latch flips 20 ps after it starts."""
     natural = 1 if skew_ps > 0 else 0
     flipped = 1 - natural if flips else natural
     response_pin = flipped if response_pin is None else response_pin
     winner_low, winner_high = ("v(xcore.q)", "v(xcore.qb)") if natural else ("v(xcore.qb)", "v(xcore.q)")
+    sense_falling, sense_staying = (("v(xcore.xarbiter.sense_top)", "v(xcore.xarbiter.sense_bottom)") if natural
+                                    else ("v(xcore.xarbiter.sense_bottom)", "v(xcore.xarbiter.sense_top)"))
     start = strike_ns * NS
     pulse = [(0, 0), (start, 0), (start + 5 * PS, PEAK), (start + 15 * PS, PEAK), (start + 20 * PS, 0), (STOP, 0)]
     quiet = [(0, 0), (STOP, spared_ma * 1e-3)]
@@ -34,6 +37,8 @@ def struck(skew_ps=20.0, main_ns=1.3, strike_ns=1.32, shadow_clock_ns=1.45, flip
         "v(xcore.arbiter_clock)": edges(0, [(1.1 * NS, 1)], RAIL),
         "v(xcore.xshadow.shadow_clock)": edges(0, [(shadow_clock_ns * NS, 1)], RAIL),
         "v(xcore.main)": edges(1 - natural, [(main_ns * NS, natural)], RAIL),
+        sense_falling: edges(1, [(decided_ns * NS, 0)], RAIL),
+        sense_staying: edges(1, [], RAIL),
         "v(xcore.shadow)": edges(natural, [(1.5 * NS, flipped)], RAIL),
         winner_low: edges(1, [(1.05 * NS, 0)] + [(start + 20 * PS, 1)] * flips, RAIL),
         winner_high: edges(1, [(start + 10 * PS, 0)] * flips, RAIL),
@@ -70,9 +75,15 @@ class KnownAnswers(unittest.TestCase):
     def test_valid_low_at_the_sample_counts(self):
         self.assertEqual(measure(pair(valid_pin=0), VDD)["strike_errors"], 2)
 
-    def test_strike_before_main_settled_counts(self):
-        races = [(20.0, struck(20.0)), (-20.0, struck(-20.0, main_ns=1.33))]
+    def test_strike_before_main_decided_counts(self):
+        races = [(20.0, struck(20.0)), (-20.0, struck(-20.0, decided_ns=1.33))]
         self.assertEqual(measure(races, VDD)["strike_errors"], 1)
+
+    def test_main_output_after_the_strike_is_right(self):
+        # the sampler has decided before the strike, and its hold latch brings main out later
+        figures = measure(pair(main_ns=1.5), VDD)
+        self.assertEqual(figures["strike_errors"], 0)
+        self.assertAlmostEqual(figures["main_to_strike_ps"], 12.0, delta=1.5)
 
     def test_main_disturbed_by_the_strike_counts(self):
         races = pair()
