@@ -58,12 +58,22 @@ xfhn1 flag_hold_n flag_gated vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * VALID FLIP-FLOP
 * Its data input is always 1, so the master stage is left out and the slave is loaded through an nMOS alone.
-xvsn valid_slave done_local vss vss sg13_lv_nmos w=0.3u l=0.13u
+* It is clocked by done through four long-channel inverters, so that valid reaches the pin after
+* response and flag at every corner.
+xvd1n valid_clock1 done_local vss vss sg13_lv_nmos w=0.3u l=0.3u
+xvd1p valid_clock1 done_local vdd vdd sg13_lv_pmos w=0.45u l=0.3u
+xvd2n valid_clock2 valid_clock1 vss vss sg13_lv_nmos w=0.3u l=0.3u
+xvd2p valid_clock2 valid_clock1 vdd vdd sg13_lv_pmos w=0.45u l=0.3u
+xvd3n valid_clock_b valid_clock2 vss vss sg13_lv_nmos w=0.3u l=0.3u
+xvd3p valid_clock_b valid_clock2 vdd vdd sg13_lv_pmos w=0.45u l=0.3u
+xvd4n valid_clock valid_clock_b vss vss sg13_lv_nmos w=0.3u l=0.3u
+xvd4p valid_clock valid_clock_b vdd vdd sg13_lv_pmos w=0.45u l=0.3u
+xvsn valid_slave valid_clock vss vss sg13_lv_nmos w=0.3u l=0.13u
 xvon valid_gated valid_slave vss vss sg13_lv_nmos w=0.3u l=0.13u
 xvop valid_gated valid_slave vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xvhp1 valid_hold_p valid_gated vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xvhp2 valid_slave done_local valid_hold_p vdd sg13_lv_pmos w=0.15u l=0.13u
-xvhn2 valid_slave done_b valid_hold_n vss sg13_lv_nmos w=0.15u l=0.13u
+xvhp2 valid_slave valid_clock valid_hold_p vdd sg13_lv_pmos w=0.15u l=0.13u
+xvhn2 valid_slave valid_clock_b valid_hold_n vss sg13_lv_nmos w=0.15u l=0.13u
 xvhn1 valid_hold_n valid_gated vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * WIRE LOADS, ESTIMATED

@@ -74,19 +74,22 @@ xvbn valid_latch valid_latch_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xvbp valid_latch valid_latch_b vdd vdd sg13_lv_pmos w=0.5u l=0.3u
 
 * OUTPUT ISOLATION
-xion1 response_nand response_gated response_isolate vss sg13_lv_nmos w=0.15u l=0.13u
-xion2 response_isolate sleep_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xiop1 response_nand response_gated vdd vdd sg13_lv_pmos w=0.15u l=0.3u
-xiop2 response_nand sleep_b vdd vdd sg13_lv_pmos w=0.15u l=0.3u
-xion response response_nand vss vss sg13_lv_nmos w=0.3u l=0.13u
-xiop response response_nand vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+* The response and flag gates are wider than the valid gate, so that both pins reach their
+* full level before valid rises from the same done. With equal gates the response pin still
+* lagged valid by 70 to 90 ps.
+xion1 response_nand response_gated response_isolate vss sg13_lv_nmos w=0.6u l=0.13u
+xion2 response_isolate sleep_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xiop1 response_nand response_gated vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+xiop2 response_nand sleep_b vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+xion response response_nand vss vss sg13_lv_nmos w=0.9u l=0.13u
+xiop response response_nand vdd vdd sg13_lv_pmos w=2u l=0.3u
 
-xifn1 flag_nand flag_gated flag_isolate vss sg13_lv_nmos w=0.15u l=0.13u
-xifn2 flag_isolate sleep_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-xifp1 flag_nand flag_gated vdd vdd sg13_lv_pmos w=0.15u l=0.3u
-xifp2 flag_nand sleep_b vdd vdd sg13_lv_pmos w=0.15u l=0.3u
-xifon flag flag_nand vss vss sg13_lv_nmos w=0.3u l=0.13u
-xifop flag flag_nand vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+xifn1 flag_nand flag_gated flag_isolate vss sg13_lv_nmos w=0.6u l=0.13u
+xifn2 flag_isolate sleep_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xifp1 flag_nand flag_gated vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+xifp2 flag_nand sleep_b vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+xifon flag flag_nand vss vss sg13_lv_nmos w=0.9u l=0.13u
+xifop flag flag_nand vdd vdd sg13_lv_pmos w=2u l=0.3u
 
 xivn1 valid_nand valid_gated valid_isolate vss sg13_lv_nmos w=0.5u l=0.13u
 xivn2 valid_isolate valid_latch vss vss sg13_lv_nmos w=0.5u l=0.13u
