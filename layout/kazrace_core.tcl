@@ -1,0 +1,366 @@
+set out [file normalize [file join [pwd] build layout]]
+file mkdir $out
+cd $out
+drc off
+set devices [dict create]
+set driver_pins [dict create]
+
+# DRAWING HELPERS
+proc grid {value} { return [expr {round($value / 0.005)}] }
+
+proc area {x1 y1 x2 y2} {
+    box values [grid $x1]i [grid $y1]i [grid $x2]i [grid $y2]i
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc wire {layer x1 y1 x2 y2 {width 0.16}} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+    }
+}
+
+# A cut of 0.19 um with 0.05 um of metal beyond it along each wire (v or h) and 0.01 um across.
+proc via {level x y {lower v} {upper h}} {
+    set layers [dict get {1 {via1 metal1 metal2} 2 {via2 metal2 metal3} 3 {via3 metal3 metal4}} $level]
+    lassign $layers cut bottom top
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    foreach layer [list $bottom $top] direction [list $lower $upper] across [list 0.105 0.1] {
+        if {$direction eq "v"} {
+            rect $layer [expr {$x - $across}] [expr {$y - 0.145}] [expr {$x + $across}] [expr {$y + 0.145}]
+        } else {
+            rect $layer [expr {$x - 0.145}] [expr {$y - $across}] [expr {$x + 0.145}] [expr {$y + $across}]
+        }
+    }
+}
+
+proc label_on {name layer x y} {
+    area [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+}
+
+proc device {type w l {nf 1}} {
+    global devices
+    set key "$type $w $l $nf"
+    if {![dict exists $devices $key]} {
+        dict set devices $key [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
+            guard 0 viasrc 0 viadrn 0 viagate 0]
+    }
+    return [dict get $devices $key]
+}
+
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [grid $x]i [grid $y]i
+}
+
+# contact and gate positions of a device of nf fingers drawn by the kit's generator
+proc contact_x {nf i} { return [expr {($i - $nf / 2.0) * 0.51}] }
+proc gate_x {nf j} { return [expr {($j + 0.5 - $nf / 2.0) * 0.51}] }
+
+# SUPPLY RAILS
+proc tap_rail {kind x1 x2 y} {
+    if {$kind eq "vss"} {
+        set diff psubdiff
+        set cont psubdiffcont
+    } else {
+        set diff nsubdiff
+        set cont nsubdiffcont
+        rect nwell $x1 [expr {$y - 0.55}] $x2 [expr {$y + 0.55}]
+    }
+    rect $diff [expr {$x1 + 0.3}] [expr {$y - 0.15}] [expr {$x2 - 0.3}] [expr {$y + 0.15}]
+    rect $cont [expr {$x1 + 0.4}] [expr {$y - 0.08}] [expr {$x2 - 0.4}] [expr {$y + 0.08}]
+    rect metal1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+}
+
+# INJECTOR UNIT ROW
+# Rows are the same cell twice. In the lower row the top side holds the even columns and bits 0 to
+# 3, in the upper row the bottom side does, and the other side's bit 4 fills the odd columns, so that
+# every bit of each side is centred on x = 0 and the two rows swap sides. Each capacitor sits half a
+# column outward from its switches, clear of the gate line, and the left half is the mirror image of
+# the right. The centre column has its gate lines on the buses over the gate contacts, so that its
+# capacitor can sit under its switches.
+set pitch 1.62
+set columns 16
+set edge [expr {$columns * $pitch + 3.0}]
+set cap_size 0.4
+set row_height 7.8
+set unit_y {vss 0.17 cap 1.45 nmos 2.8 node 3.35 node_other 3.85 pmos 4.3 well 3.6 vdd 6.86}
+
+proc unit_bit {column} {
+    set distance [expr {abs($column)}]
+    if {$distance == $::columns} { return dummy }
+    if {$distance % 2} { return {other 4} }
+    if {$distance == 0} { return {own 0} }
+    if {$distance == 8} { return {own 1} }
+    if {$distance in {4 12}} { return {own 2} }
+    return {own 3}
+}
+
+proc code_bus {bus owner bit} {
+    global unit_y
+    set own [expr {$owner eq "own"}]
+    if {$bus eq "true"} {
+        return [expr {$own ? [dict get $unit_y nmos] - 0.37 - 0.42 * $bit : 0.75}]
+    }
+    return [expr {$own ? [dict get $unit_y pmos] + 0.37 + 0.42 * $bit : [dict get $unit_y pmos] + 2.05}]
+}
+
+proc unit_row {} {
+    global pitch columns edge cap_size unit_y driver_pins
+    dict with unit_y {}
+    set nmos_cell [device sg13_lv_nmos 0.3 0.13]
+    set pmos_cell [device sg13_lv_pmos 0.3 0.13]
+    set cap_cell [device sg13_lv_nmos $cap_size $cap_size]
+    set cap_pad [expr {$cap_size / 2.0 + 0.14}]
+    set cap_top [expr {$cap + $cap_pad}]
+
+    tap_rail vss -$edge $edge $vss
+    tap_rail vdd -$edge $edge $vdd
+    rect nwell -$edge $well $edge $vdd
+
+    for {set column -$columns} {$column <= $columns} {incr column} {
+        set x [expr {$column * $pitch}]
+        set m [expr {$column < 0 ? -1 : 1}]
+        set cx [expr {$column == 0 ? 0 : $x + $m * $pitch / 2.0}]
+        set bit [unit_bit $column]
+        place $nmos_cell $x $nmos
+        place $pmos_cell $x $pmos
+        place $cap_cell $cx $cap
+
+        # capacitor source and drain to vss, unused gate contact made large enough
+        foreach side {-1 1} {
+            rect metal1 [expr {$cx + $side * 0.36}] [expr {$cap + 0.13}] [expr {$cx + $side * 0.52}] $vss
+        }
+        rect metal1 [expr {$cx - 0.18}] [expr {$cap - $cap_pad - 0.25}] [expr {$cx + 0.18}] [expr {$cap - $cap_pad}]
+
+        # unused gate contacts between the switches
+        rect metal1 [expr {$x - 0.13}] [expr {$nmos + 0.29}] [expr {$x + 0.13}] [expr {$nmos + 0.64}]
+        rect metal1 [expr {$x - 0.13}] [expr {$pmos - 0.64}] [expr {$x + 0.13}] [expr {$pmos - 0.29}]
+
+        # capacitor gate to the switch sources
+        rect metal1 [expr {$x + $m * 0.34}] $cap_top [expr {$cx + $m * 0.18}] [expr {$cap_top + 0.16}]
+
+        if {$bit eq "dummy"} {
+            # every terminal on its own rail
+            rect metal1 [expr {$x - 0.45}] $vss [expr {$x + 0.45}] [expr {$nmos + 0.08}]
+            rect metal1 [expr {$x - 0.5}] [expr {$pmos - 0.08}] [expr {$x - 0.34}] $vdd
+            rect metal1 [expr {$x + 0.34}] [expr {$pmos - 0.08}] [expr {$x + 0.5}] $vdd
+            wire metal1 $x [expr {$pmos + 0.29}] $x $vdd
+            continue
+        }
+        lassign $bit owner number
+        set node_y [expr {$owner eq "own" ? $node : $node_other}]
+
+        # node between the switch drains, onto its bus
+        rect metal1 [expr {$x - $m * 0.5}] [expr {$nmos - 0.08}] [expr {$x - $m * 0.34}] [expr {$pmos + 0.08}]
+        via 1 [expr {$x - $m * 0.42}] $node_y
+
+        # capacitor node between the switch sources
+        rect metal1 [expr {$x + $m * 0.34}] $cap_top [expr {$x + $m * 0.5}] [expr {$pmos + 0.08}]
+
+        # switch gates onto their code buses
+        set low [code_bus true $owner $number]
+        set high [code_bus complement $owner $number]
+        if {$column == 0} {
+            rect metal1 [expr {$x - 0.16}] [expr {$cap_top + 0.34}] [expr {$x + 0.16}] [expr {$nmos - 0.29}]
+            rect metal1 [expr {$x - 0.16}] [expr {$pmos + 0.29}] [expr {$x + 0.16}] [expr {$pmos + 0.65}]
+            via 1 $x $low h
+            via 1 $x $high h
+            continue
+        }
+        wire metal1 $x [expr {$low - 0.145}] $x [expr {$nmos - 0.29}]
+        via 1 $x $low
+        wire metal1 $x [expr {$pmos + 0.29}] $x [expr {$high + 0.145}]
+        via 1 $x $high
+    }
+
+    # buses, as long as the units and the driver outputs need
+    set code_end [expr {[tcl::mathfunc::max {*}[dict values $driver_pins]] + 0.3}]
+    set node_end [expr {($columns - 1) * $pitch + 0.6}]
+    foreach bus {true complement} {
+        foreach {owner bit} {own 0 own 1 own 2 own 3 other 4} {
+            set y [code_bus $bus $owner $bit]
+            wire metal2 -$code_end $y $code_end $y 0.2
+        }
+    }
+    wire metal2 -$node_end $node $node_end $node 0.2
+    wire metal2 -$node_end $node_other $node_end $node_other 0.2
+}
+
+# CODE DRIVERS
+# One side's drivers, from the centre outward: for each bit an inverter to the complement and one
+# back to the true code, of 1.2 um nMOS and 1.8 um pMOS fingers. Inputs enter at the bottom edge,
+# outputs leave at the top edge, all on Metal2.
+set fingers {1 1 1 2 4}
+set driver_y {vss 0.17 nmos 1.47 pmos 4.0 well 2.6 vdd 5.6 top 6.15 middle 2.585}
+
+proc inverter {x nf} {
+    global driver_y
+    dict with driver_y {}
+    place [device sg13_lv_nmos 1.2 0.13 $nf] $x $nmos
+    place [device sg13_lv_pmos 1.8 0.13 $nf] $x $pmos
+    set first [expr {$x + [contact_x $nf 0]}]
+    set last [expr {$x + [contact_x $nf $nf]}]
+    set gate_first [expr {$x + [gate_x $nf 0]}]
+    set gate_last [expr {$x + [gate_x $nf [expr {$nf - 1}]]}]
+    set input [expr {$first - 0.5}]
+    set output [expr {$last + 0.5}]
+
+    # gate contacts joined, the unused rows wide enough on their own
+    set reach [expr {$nf == 1 ? 0.3 : 0.13}]
+    foreach {y_low y_high} [list [expr {$nmos + 0.74}] [expr {$nmos + 0.9}] [expr {$nmos - 0.9}] [expr {$nmos - 0.74}] \
+                                [expr {$pmos - 1.2}] [expr {$pmos - 1.04}] [expr {$pmos + 1.04}] [expr {$pmos + 1.2}]] {
+        rect metal1 [expr {$gate_first - $reach}] $y_low [expr {$gate_last + $reach}] $y_high
+    }
+    rect metal1 [expr {$input - 0.105}] [expr {$nmos + 0.74}] [expr {$gate_first + 0.08}] [expr {$pmos - 1.04}]
+
+    # sources to the rails and drains to the output, on Metal2
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$x + [contact_x $nf $i]}]
+        if {$i % 2} {
+            via 1 $cx [expr {$nmos - 0.385}] v v
+            via 1 $cx $vss v v
+            wire metal2 $cx $vss $cx [expr {$nmos - 0.385}] 0.2
+            via 1 $cx [expr {$pmos + 0.685}] v v
+            via 1 $cx $vdd v v
+            wire metal2 $cx [expr {$pmos + 0.685}] $cx $vdd 0.2
+        } else {
+            via 1 $cx [expr {$nmos + 0.385}] v h
+            via 1 $cx [expr {$pmos - 0.685}] v h
+        }
+    }
+    wire metal2 $first [expr {$nmos + 0.385}] $output [expr {$nmos + 0.385}] 0.2
+    wire metal2 $first [expr {$pmos - 0.685}] $output [expr {$pmos - 0.685}] 0.2
+    wire metal2 $output [expr {$nmos + 0.285}] $output $top 0.2
+    via 1 $input $middle v h
+    return [list $input $output]
+}
+
+proc drivers {} {
+    global driver_y fingers edge driver_pins
+    dict with driver_y {}
+    tap_rail vss 0 $edge $vss
+    tap_rail vdd 0 $edge $vdd
+    rect nwell 0 $well $edge $vdd
+
+    set x 0.3
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set nf [lindex $fingers $bit]
+        set half [expr {$nf * 0.255 + 0.7}]
+        lassign [inverter [expr {$x + $half}] $nf] code_in complement
+        lassign [inverter [expr {$x + 3 * $half + 0.3}] $nf] link true
+        wire metal2 $code_in 0 $code_in $middle 0.2
+        wire metal2 $complement $middle $link $middle 0.2
+        foreach {name x_pin y_pin} [list code$bit $code_in 0.1 code${bit}_b $complement [expr {$top - 0.1}] code${bit}_t $true [expr {$top - 0.1}]] {
+            label_on $name metal2 $x_pin $y_pin
+            dict set driver_pins $name $x_pin
+        }
+        set x [expr {$x + 4 * $half + 0.8}]
+    }
+    label_on vss metal1 [expr {$edge - 0.2}] $vss
+    label_on vdd metal1 [expr {$edge - 0.2}] $vdd
+}
+
+# INJECTOR PAIR
+# Drawn into the current cell with its bottom edge at y = 0. The top side's drivers are the bottom
+# side's mirrored, and each code line rises on Metal3 from its driver to the buses of the row that
+# holds its bit. Returns the height.
+set input_x 1.0
+set strap_x {vdd 28.0 vss 28.6}
+
+proc strap {net x y_low y_high rails} {
+    wire metal3 $x $y_low $x $y_high 0.2
+    foreach y $rails {
+        via 1 $x $y v v
+        via 2 $x $y v v
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+proc injector_pair {} {
+    global driver_y unit_y row_height driver_pins input_x strap_x edge
+    set row_a [expr {[dict get $driver_y top] + 0.45}]
+    set row_b [expr {$row_a + $row_height}]
+    set height [expr {$row_b + $row_height}]
+    place kazrace_injector_drivers 0 0
+    place kazrace_injector_drivers 0 0 h
+    place kazrace_injector_row 0 $row_a
+    place kazrace_injector_row 0 $row_b
+
+    # code lines
+    set pin_y [expr {[dict get $driver_y top] - 0.15}]
+    foreach {side sign own_row other_row} [list top -1 $row_a $row_b bottom 1 $row_b $row_a] {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set owner [expr {$bit < 4 ? "own" : "other"}]
+            set row [expr {$bit < 4 ? $own_row : $other_row}]
+            foreach {bus suffix} {true _t complement _b} {
+                set x [expr {$sign * [dict get $driver_pins code$bit$suffix]}]
+                set y [expr {$row + [code_bus $bus $owner $bit]}]
+                via 2 $x $pin_y v v
+                wire metal3 $x $pin_y $x $y 0.2
+                via 2 $x $y h v
+            }
+        }
+    }
+
+    # path ends onto the node buses of both rows
+    foreach {sign own_row other_row} [list -1 $row_a $row_b 1 $row_b $row_a] {
+        set x [expr {$sign * $input_x}]
+        via 2 $x [expr {$own_row + [dict get $unit_y node]}] h v
+        via 2 $x [expr {$other_row + [dict get $unit_y node_other]}] h v
+    }
+
+    # supply straps
+    set rails {}
+    foreach {base cell_y} [list 0 $driver_y $row_a $unit_y $row_b $unit_y] {
+        foreach net {vss vdd} {
+            dict lappend rails $net [expr {$base + [dict get $cell_y $net]}]
+        }
+    }
+    foreach sign {-1 1} {
+        foreach net {vss vdd} {
+            strap $net [expr {$sign * [dict get $strap_x $net]}] 0 $height [dict get $rails $net]
+        }
+    }
+    return $height
+}
+
+proc pair_cell {} {
+    global input_x driver_pins strap_x
+    set height [injector_pair]
+    foreach {side sign} {top -1 bottom 1} {
+        set x [expr {$sign * $input_x}]
+        wire metal3 $x 0 $x [expr {$height - 3.0}] 0.2
+        label_on in_$side metal3 $x 0.3
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set x [expr {$sign * [dict get $driver_pins code$bit]}]
+            wire metal2 $x 0 $x 0.3 0.2
+            label_on inj_$side$bit metal2 $x 0.15
+        }
+    }
+    label_on vdd metal3 [dict get $strap_x vdd] 1.0
+    label_on vss metal3 [dict get $strap_x vss] 1.0
+}
+
+load kazrace_injector_drivers
+drivers
+save kazrace_injector_drivers
+
+load kazrace_injector_row
+unit_row
+save kazrace_injector_row
+
+load kazrace_injector_pair
+pair_cell
+save kazrace_injector_pair
+
+
+writeall force
+quit -noprompt
