@@ -82,16 +82,16 @@ proc tap_rail {kind x1 x2 y} {
 # INJECTOR UNIT ROW
 # Rows are the same cell twice. In the lower row the top side holds the even columns and bits 0 to
 # 3, in the upper row the bottom side does, and the other side's bit 4 fills the odd columns, so that
-# every bit of each side is centred on x = 0 and the two rows swap sides. Each capacitor sits half a
-# column outward from its switches, clear of the gate line, and the left half is the mirror image of
-# the right. The centre column has its gate lines on the buses over the gate contacts, so that its
-# capacitor can sit under its switches.
+# every bit of each side is centred on x = 0 and the two rows swap sides. Every unit is drawn alike,
+# those left of the centre mirrored, with its switch gate line led outward between two capacitors.
+# The node buses run over the switch rows with a vss line between them, so that no race node faces
+# the other, and the capacitor node stays short.
 set pitch 1.62
 set columns 16
 set edge [expr {$columns * $pitch + 3.0}]
 set cap_size 0.4
-set row_height 7.8
-set unit_y {vss 0.17 cap 1.45 nmos 2.8 node 3.35 node_other 3.85 pmos 4.3 well 3.6 vdd 6.86}
+set row_height 9.3
+set unit_y {vss 0.17 cap 2.33 nmos 3.6 shield 4.265 pmos 4.93 well 4.25 vdd 8.305}
 
 proc unit_bit {column} {
     set distance [expr {abs($column)}]
@@ -105,11 +105,16 @@ proc unit_bit {column} {
 
 proc code_bus {bus owner bit} {
     global unit_y
-    set own [expr {$owner eq "own"}]
+    set track [expr {$owner eq "own" ? $bit : 4}]
     if {$bus eq "true"} {
-        return [expr {$own ? [dict get $unit_y nmos] - 0.37 - 0.42 * $bit : 0.75}]
+        return [expr {[dict get $unit_y nmos] - 1.2 - 0.42 * $track}]
     }
-    return [expr {$own ? [dict get $unit_y pmos] + 0.37 + 0.42 * $bit : [dict get $unit_y pmos] + 2.05}]
+    return [expr {[dict get $unit_y pmos] + 1.2 + 0.42 * $track}]
+}
+
+proc node_bus {owner} {
+    global unit_y
+    return [dict get $unit_y [expr {$owner eq "own" ? "nmos" : "pmos"}]]
 }
 
 proc unit_row {} {
@@ -128,70 +133,71 @@ proc unit_row {} {
     for {set column -$columns} {$column <= $columns} {incr column} {
         set x [expr {$column * $pitch}]
         set m [expr {$column < 0 ? -1 : 1}]
-        set cx [expr {$column == 0 ? 0 : $x + $m * $pitch / 2.0}]
         set bit [unit_bit $column]
         place $nmos_cell $x $nmos
         place $pmos_cell $x $pmos
-        place $cap_cell $cx $cap
+        place $cap_cell $x $cap
 
         # capacitor source and drain to vss, unused gate contact made large enough
         foreach side {-1 1} {
-            rect metal1 [expr {$cx + $side * 0.36}] [expr {$cap + 0.13}] [expr {$cx + $side * 0.52}] $vss
+            rect metal1 [expr {$x + $side * 0.36}] [expr {$cap + 0.13}] [expr {$x + $side * 0.52}] $vss
         }
-        rect metal1 [expr {$cx - 0.18}] [expr {$cap - $cap_pad - 0.25}] [expr {$cx + 0.18}] [expr {$cap - $cap_pad}]
+        rect metal1 [expr {$x - 0.18}] [expr {$cap - $cap_pad - 0.25}] [expr {$x + 0.18}] [expr {$cap - $cap_pad}]
 
         # unused gate contacts between the switches
-        rect metal1 [expr {$x - 0.13}] [expr {$nmos + 0.29}] [expr {$x + 0.13}] [expr {$nmos + 0.64}]
-        rect metal1 [expr {$x - 0.13}] [expr {$pmos - 0.64}] [expr {$x + 0.13}] [expr {$pmos - 0.29}]
-
-        # capacitor gate to the switch sources
-        rect metal1 [expr {$x + $m * 0.34}] $cap_top [expr {$cx + $m * 0.18}] [expr {$cap_top + 0.16}]
+        rect metal1 [expr {$x - 0.16}] [expr {$nmos + 0.29}] [expr {$x + 0.16}] [expr {$nmos + 0.575}]
+        rect metal1 [expr {$x - 0.16}] [expr {$pmos - 0.575}] [expr {$x + 0.16}] [expr {$pmos - 0.29}]
 
         if {$bit eq "dummy"} {
-            # every terminal on its own rail
-            rect metal1 [expr {$x - 0.45}] $vss [expr {$x + 0.45}] [expr {$nmos + 0.08}]
+            # every terminal on its own rail, tied on the outer side
+            rect metal1 [expr {$x - 0.385}] [expr {$nmos - 0.08}] [expr {$x + 0.385}] [expr {$nmos + 0.575}]
+            rect metal1 [expr {$x + $m * 0.34}] [expr {$cap + 0.13}] [expr {$x + $m * 0.5}] [expr {$nmos + 0.08}]
+            rect metal1 [expr {$x - $m * 0.18}] $cap_top [expr {$x + $m * 0.5}] [expr {$cap_top + 0.16}]
+            rect metal1 [expr {$x - $m * 0.13}] [expr {$nmos - 0.45}] [expr {$x + $m * 0.5}] [expr {$nmos - 0.29}]
             rect metal1 [expr {$x - 0.5}] [expr {$pmos - 0.08}] [expr {$x - 0.34}] $vdd
             rect metal1 [expr {$x + 0.34}] [expr {$pmos - 0.08}] [expr {$x + 0.5}] $vdd
             wire metal1 $x [expr {$pmos + 0.29}] $x $vdd
             continue
         }
         lassign $bit owner number
-        set node_y [expr {$owner eq "own" ? $node : $node_other}]
 
-        # node between the switch drains, onto its bus
-        rect metal1 [expr {$x - $m * 0.5}] [expr {$nmos - 0.08}] [expr {$x - $m * 0.34}] [expr {$pmos + 0.08}]
-        via 1 [expr {$x - $m * 0.42}] $node_y
+        # capacitor node from the capacitor gate up both switch sources
+        rect metal1 [expr {$x - $m * 0.5}] $cap_top [expr {$x - $m * 0.34}] [expr {$pmos + 0.08}]
+        rect metal1 [expr {$x - $m * 0.5}] $cap_top [expr {$x + $m * 0.18}] [expr {$cap_top + 0.16}]
 
-        # capacitor node between the switch sources
-        rect metal1 [expr {$x + $m * 0.34}] $cap_top [expr {$x + $m * 0.5}] [expr {$pmos + 0.08}]
+        # node between the switch drains, onto its bus over one of them
+        rect metal1 [expr {$x + $m * 0.34}] [expr {$nmos - 0.08}] [expr {$x + $m * 0.5}] [expr {$pmos + 0.08}]
+        via 1 [expr {$x + $m * 0.255}] [node_bus $owner] h h
 
-        # switch gates onto their code buses
+        # switch gates onto their code buses, the nMOS one led outward below the switch
         set low [code_bus true $owner $number]
         set high [code_bus complement $owner $number]
-        if {$column == 0} {
-            rect metal1 [expr {$x - 0.16}] [expr {$cap_top + 0.34}] [expr {$x + 0.16}] [expr {$nmos - 0.29}]
-            rect metal1 [expr {$x - 0.16}] [expr {$pmos + 0.29}] [expr {$x + 0.16}] [expr {$pmos + 0.65}]
-            via 1 $x $low h
-            via 1 $x $high h
-            continue
-        }
-        wire metal1 $x [expr {$low - 0.145}] $x [expr {$nmos - 0.29}]
-        via 1 $x $low
-        wire metal1 $x [expr {$pmos + 0.29}] $x [expr {$high + 0.145}]
+        set out [expr {$x + $m * $pitch / 2.0}]
+        rect metal1 [expr {$x - $m * 0.13}] [expr {$nmos - 0.45}] [expr {$out + $m * 0.105}] [expr {$nmos - 0.29}]
+        wire metal1 $out [expr {$low - 0.145}] $out [expr {$nmos - 0.29}] 0.21
+        via 1 $out $low
+        wire metal1 $x [expr {$pmos + 0.29}] $x [expr {$high + 0.145}] 0.26
         via 1 $x $high
     }
 
     # buses, as long as the units and the driver outputs need
     set code_end [expr {[tcl::mathfunc::max {*}[dict values $driver_pins]] + 0.3}]
-    set node_end [expr {($columns - 1) * $pitch + 0.6}]
+    set node_end [expr {($columns - 1) * $pitch + 0.5}]
     foreach bus {true complement} {
         foreach {owner bit} {own 0 own 1 own 2 own 3 other 4} {
             set y [code_bus $bus $owner $bit]
             wire metal2 -$code_end $y $code_end $y 0.2
         }
     }
-    wire metal2 -$node_end $node $node_end $node 0.2
-    wire metal2 -$node_end $node_other $node_end $node_other 0.2
+    foreach owner {own other} {
+        wire metal2 -$node_end [node_bus $owner] $node_end [node_bus $owner] 0.2
+    }
+    set shield_end [expr {$edge - 0.5}]
+    wire metal2 -$shield_end $shield $shield_end $shield 0.2
+    foreach x [list -$shield_end $shield_end] {
+        wire metal1 $x $vss $x $shield
+        via 1 $x $shield v h
+    }
 }
 
 # CODE DRIVERS
@@ -313,8 +319,8 @@ proc injector_pair {} {
     # path ends onto the node buses of both rows
     foreach {sign own_row other_row} [list -1 $row_a $row_b 1 $row_b $row_a] {
         set x [expr {$sign * $input_x}]
-        via 2 $x [expr {$own_row + [dict get $unit_y node]}] h v
-        via 2 $x [expr {$other_row + [dict get $unit_y node_other]}] h v
+        via 2 $x [expr {$own_row + [node_bus own]}] h v
+        via 2 $x [expr {$other_row + [node_bus other]}] h v
     }
 
     # supply straps
