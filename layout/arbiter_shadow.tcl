@@ -1,0 +1,365 @@
+# SHARED LAYOUT HELPERS
+
+# Rows of generator devices without guard rings, taps under the rails, and one routing
+# channel between the nMOS and the pMOS row: Metal2 tracks across, Metal1 stubs down and up.
+# A device's source and drain leave on Metal2 through a via on each contact, its gate on
+# Metal1 through a loop round the device's far side, because at the kit's contact pitch
+# the three cannot leave side by side on one layer.
+array set layout {
+    flip 1 rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405 track_pitch 0.42
+    track_clear 0.46 stub_pitch 0.39
+}
+
+proc layout_box {layer x1 y1 x2 y2} {
+    set x1 [expr {$x1 * $::layout(flip)}]
+    set x2 [expr {$x2 * $::layout(flip)}]
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Via1 with its endcaps along x (h) or y (v) on each metal
+proc layout_via {x y m1 m2} {
+    foreach layer {m1 m2} dir [list $m1 $m2] inner {0.105 0.1} {
+        if {$dir eq "h"} {
+            layout_box $layer [expr {$x - 0.145}] [expr {$y - $inner}] [expr {$x + 0.145}] [expr {$y + $inner}]
+        } else {
+            layout_box $layer [expr {$x - $inner}] [expr {$y - 0.145}] [expr {$x + $inner}] [expr {$y + 0.145}]
+        }
+    }
+    layout_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc layout_label {net layer x1 y1 x2 y2} {
+    layout_box $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
+proc layout_pitch {l} {expr {$l + 0.38}}
+
+# Device with its centre at (x, y)
+proc layout_place {name kind w l nf x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf guard 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates [expr {$nf > 1}]
+    select cell $name
+    if {$::layout(flip) < 0} {sideways}
+    lassign [select bbox] x1 y1 x2 y2
+    move to [format %.3fum [expr {$x * $::layout(flip) - ($x2 - $x1) / 2.0}]] \
+        [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+proc layout_advance {item} {
+    lassign $item names kind w l ng
+    expr {$::layout(lead) + $ng * [layout_pitch $l] + $::layout(loop) + $::layout(exit)}
+}
+
+# One transistor of a row, from x in direction d, contact nets in that order. The row's
+# rail net goes to the rail, every other net into the channel as a stub. A centre device
+# (loops 2) has its gate looped round both sides.
+proc layout_transistor {row name kind wtotal l ng nets gate x d {loops 1}} {
+    upvar #0 layout_row_$row geometry
+    set w [expr {$wtotal / double($ng)}]
+    set p [layout_pitch $l]
+    set s $geometry(sense)
+    set xs [expr {$x + $d * $::layout(lead)}]
+    set yc [expr {$geometry(edge) + $s * $w / 2.0}]
+    set xc [expr {$xs + $d * $ng * $p / 2.0}]
+    layout_place $name $kind $w $l $ng $xc $yc
+
+    # GATE LOOP
+    set outer [expr {$w / 2.0 + 0.22}]
+    set xg [expr {$xs + $d * ($ng * $p + $::layout(loop))}]
+    set sides [expr {$loops == 2 ? [list $xg [expr {2 * $xc - $xg}]] : [list $xg]}]
+    foreach xe $sides {
+        set dir [expr {$xe > $xc ? 1 : -1}]
+        set xnear [expr {$xc + $dir * ($ng / 2.0 - 0.5) * $p}]
+        foreach yp [list [expr {$yc - $outer}] [expr {$yc + $outer}]] {
+            layout_box m1 [expr {$xnear - $dir * 0.13}] [expr {$yp - 0.08}] [expr {$xe + $dir * 0.1}] [expr {$yp + 0.08}]
+        }
+        layout_box m1 [expr {$xe - 0.1}] [expr {$yc - $outer - 0.08}] [expr {$xe + 0.1}] [expr {$yc + $outer + 0.08}]
+        lappend geometry(stubs) [list $gate [expr {$xe * $::layout(flip)}] [expr {$yc + $s * $outer}]]
+    }
+
+    # SOURCE AND DRAIN
+    set yconv [expr {$yc + $s * ($outer + $::layout(conv))}]
+    set x $xs
+    foreach net $nets i [lsearch -all $nets *] {
+        layout_via $x $yc h v
+        if {$w < 0.5 && ($i == 0 || $i == $ng)} {
+            set outward [expr {$i == 0 ? -$d : $d}]
+            layout_box m1 [expr {$x - $outward * 0.145}] [expr {$yc - 0.105}] [expr {$x + $outward * 0.285}] [expr {$yc + 0.105}]
+        }
+        if {$net eq $geometry(rail)} {
+            layout_box m2 [expr {$x - 0.1}] $yc [expr {$x + 0.1}] $geometry(rail_y)
+            layout_via $x $geometry(rail_y) h v
+        } else {
+            layout_box m2 [expr {$x - 0.1}] $yc [expr {$x + 0.1}] $yconv
+            layout_via $x $yconv v v
+            lappend geometry(stubs) [list $net [expr {$x * $::layout(flip)}] $yconv]
+        }
+        set x [expr {$x + $d * $p}]
+    }
+    return [expr {$xg + $d * $::layout(exit)}]
+}
+
+# Pin on Metal2 from the cell's edge into the channel, labelled if the net is a port
+proc layout_pin {row net x} {
+    upvar #0 layout_row_$row geometry
+    set y1 $geometry(pin_y)
+    set y2 $geometry(conv_y)
+    layout_box m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    if {$net in $::layout(ports)} {
+        layout_label $net m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y1 + ($y2 > $y1 ? 0.5 : -0.5)}]
+    }
+    layout_via $x $y2 v v
+    lappend geometry(stubs) [list $net [expr {$x * $::layout(flip)}] $y2]
+}
+
+# Items of one row from x in direction d: {name kind w l ng nets gate}, {pin net} or
+# {align mark}, which starts every row at the same x there. A name may be a pair, the
+# second for the twin that half 1 draws under the twin nets.
+proc layout_items {row items x d marks {half 0}} {
+    foreach item $items {
+        switch [lindex $item 0] {
+            pin {
+                layout_pin $row [layout_twin [lindex $item 1] $half] $x
+                set x [expr {$x + $d * $::layout(exit)}]
+            }
+            align {set x [expr {$d * [dict get $marks [lindex $item 1]]}]}
+            default {
+                lassign $item names kind w l ng nets gate
+                set twins {}
+                foreach net $nets {lappend twins [layout_twin $net $half]}
+                set x [layout_transistor $row [lindex $names $half] $kind $w $l $ng $twins \
+                    [layout_twin $gate $half] $x $d]
+            }
+        }
+    }
+    return $x
+}
+
+# Positions of the align marks, the furthest that any row reaches from x
+proc layout_marks {rows x {marks {}}} {
+    set before $marks
+    foreach items $rows {
+        set at $x
+        foreach item $items {
+            switch [lindex $item 0] {
+                pin {set at [expr {$at + $::layout(exit)}]}
+                align {
+                    set mark [lindex $item 1]
+                    if {[dict exists $marks $mark]} {set at [expr {max($at, [dict get $marks $mark])}]}
+                    dict set marks $mark $at
+                }
+                default {set at [expr {$at + [layout_advance $item]}]}
+            }
+        }
+    }
+    if {$marks eq $before} {return $marks}
+    return [layout_marks $rows $x $marks]
+}
+
+proc layout_twin {net half} {
+    if {$half && [dict exists $::layout(twins) $net]} {return [dict get $::layout(twins) $net]}
+    return $net
+}
+
+proc layout_finger_max {items} {
+    set width 0
+    foreach item $items {
+        if {[llength $item] == 7} {set width [expr {max($width, [lindex $item 2] / double([lindex $item 4]))}]}
+    }
+    return $width
+}
+
+# Vertical frame of one row pair: vss rail, nMOS row, channel, pMOS row, vdd rail
+proc layout_frame {base nitems pitems tracks} {
+    global layout layout_row_n layout_row_p
+    set nedge [expr {$base + $layout(rail) + $layout(rail_gap) + $layout(pad)}]
+    set nconv [expr {$nedge + [layout_finger_max $nitems] + 0.22 + $layout(conv)}]
+    set bottom [expr {$nconv + $layout(track_clear)}]
+    set top [expr {$bottom + ([llength $tracks] - 1) * $layout(track_pitch)}]
+    set pconv [expr {$top + $layout(track_clear)}]
+    set pedge [expr {$pconv + $layout(conv) + 0.22 + [layout_finger_max $pitems]}]
+    array set layout_row_n [list sense 1 edge $nedge rail vss rail_y [expr {$base + $layout(rail) / 2.0}] \
+        conv_y $nconv pin_y $base stubs {}]
+    set ceiling [expr {$pedge + $layout(pad) + $layout(rail_gap) + $layout(rail)}]
+    array set layout_row_p [list sense -1 edge $pedge rail vdd rail_y [expr {$ceiling - $layout(rail) / 2.0}] \
+        conv_y $pconv pin_y $ceiling stubs {}]
+    return [list $bottom $ceiling]
+}
+
+# Metal2 tracks at y0 upwards, one list of nets per track, and the Metal1 stubs that reach them
+proc layout_channel {y0 tracks} {
+    global layout layout_row_n layout_row_p
+    set stubs [concat $layout_row_n(stubs) $layout_row_p(stubs)]
+    foreach nets $tracks {
+        foreach net $nets {set track($net) $y0}
+        set y0 [expr {$y0 + $layout(track_pitch)}]
+    }
+    set runs {}
+    foreach stub $stubs {
+        lassign $stub net x y
+        if {![info exists track($net)]} {error "net $net has no track"}
+        set yt $track($net)
+        layout_box m1 [expr {$x - 0.105}] $y [expr {$x + 0.105}] $yt
+        layout_via $x $yt v h
+        lappend span($net) $x
+        lappend runs [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
+    }
+    foreach net [array names span] {
+        set xs [lsort -real $span($net)]
+        layout_box m2 [expr {[lindex $xs 0] - 0.145}] [expr {$track($net) - 0.1}] \
+            [expr {[lindex $xs end] + 0.145}] [expr {$track($net) + 0.1}]
+    }
+
+    # Stubs of different nets that would touch, and nets that share a track and overlap
+    set faults {}
+    foreach a $runs {
+        foreach b $runs {
+            lassign $a na xa ya1 ya2
+            lassign $b nb xb yb1 yb2
+            if {$na ne $nb && abs($xa - $xb) < $layout(stub_pitch) && $ya1 < $yb2 + 0.2 && $yb1 < $ya2 + 0.2} {
+                lappend faults [format "stubs of %s and %s meet at x = %.2f" $na $nb $xa]
+            }
+        }
+    }
+    foreach nets $tracks {
+        foreach a $nets {
+            foreach b $nets {
+                if {$a ne $b && [info exists span($a)] && [info exists span($b)]} {
+                    set sa [lsort -real $span($a)]
+                    set sb [lsort -real $span($b)]
+                    if {[lindex $sa 0] < [lindex $sb end] + 0.7 && [lindex $sb 0] < [lindex $sa end] + 0.7} {
+                        lappend faults "nets $a and $b overlap on one track"
+                    }
+                }
+            }
+        }
+    }
+    if {$faults ne {}} {error [join [lsort -unique $faults] \n]}
+}
+
+# Rails and taps across x1..x2: vss at y0 over a substrate tap, vdd at y1 over a well tap
+proc layout_rails {x1 x2 y0 y1 wellbottom} {
+    global layout
+    set r $layout(rail)
+    layout_box nwell $x1 $wellbottom $x2 $y1
+    layout_label vss m1 $x1 $y0 $x2 [expr {$y0 + $r}]
+    layout_box psubdiff [expr {$x1 + 0.2}] [expr {$y0 + 0.25}] [expr {$x2 - 0.2}] [expr {$y0 + 0.55}]
+    layout_box psubdiffcont [expr {$x1 + 0.27}] [expr {$y0 + 0.32}] [expr {$x2 - 0.27}] [expr {$y0 + 0.48}]
+    layout_label vdd m1 $x1 [expr {$y1 - $r}] $x2 $y1
+    layout_box nsubdiff [expr {$x1 + 0.24}] [expr {$y1 - 0.54}] [expr {$x2 - 0.24}] [expr {$y1 - 0.24}]
+    layout_box nsubdiffcont [expr {$x1 + 0.31}] [expr {$y1 - 0.47}] [expr {$x2 - 0.31}] [expr {$y1 - 0.31}]
+}
+
+proc layout_begin {cell} {
+    load $cell -silent
+    cellname delete $cell
+    load $cell -silent
+    box values 0 0 0 0
+    set ::layout(flip) 1
+}
+
+proc layout_save {cell folder} {
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    select top cell
+    writeall force
+    save $cell
+    cd $here
+}
+
+# Mirrored row pair: centre devices once with gates looped on both sides, then the top
+# side's devices leftwards and their bottom-side twins rightwards. Returns the half width.
+proc layout_mirrored {centre nitems pitems} {
+    global layout
+    set x 0
+    foreach item [concat [dict get $centre n] [dict get $centre p]] {
+        set x [expr {max($x, [lindex $item 4] * [layout_pitch [lindex $item 3]] / 2.0 + $layout(loop) + $layout(exit))}]
+    }
+    set marks [layout_marks [list $nitems $pitems] $x]
+    foreach row {n p} items [list $nitems $pitems] {
+        foreach item [dict get $centre $row] {
+            lassign $item name kind w l ng nets gate
+            set start [expr {-$ng * [layout_pitch $l] / 2.0 - $layout(lead)}]
+            layout_transistor $row $name $kind $w $l $ng $nets $gate $start 1 2
+        }
+        set layout(flip) -1
+        set edge($row) [layout_items $row $items $x 1 $marks 0]
+        set layout(flip) 1
+        layout_items $row $items $x 1 $marks 1
+    }
+    return [expr {max($edge(n), $edge(p))}]
+}
+
+# KAZRACE_ARBITER
+
+proc kazrace_arbiter_draw {{folder build/layout}} {
+    global layout
+    layout_begin kazrace_arbiter
+    set layout(ports) {in_top in_bottom arbiter_clock main q qb vdd vss}
+    set layout(twins) {
+        in_top in_bottom in_bottom in_top q qb qb q q_stack qb_stack c1_stack c2_stack
+        drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
+        hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack main_dummy main
+    }
+
+    # DEVICES
+    # Centre first, then the top side outwards. Contact nets run from the centre outwards.
+    set centre {
+        n {{xkn nmos 1 0.13 2 {arbiter_clock vss arbiter_clock} both_b}}
+        p {{xkp pmos 1.5 0.13 2 {arbiter_clock vdd arbiter_clock} both_b}}
+    }
+    set nitems {
+        {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} arbiter_clock}
+        {{xsit xsib} nmos 1 0.13 1 {tail drain_top} qb}
+        {{xsnt xsnb} nmos 1.5 0.13 1 {sense_top drain_top} sense_bottom}
+        {{xhtn xhbn} nmos 1 0.13 1 {hold_top hold_top_stack} sense_top}
+        {{xhtm xhbm} nmos 1 0.13 1 {hold_top_stack vss} hold_bottom}
+        {{xodn xomn} nmos 1 0.13 1 {main_dummy vss} hold_top}
+        {align latch}
+        {{xqnf xbnf} nmos 8 0.13 4 {q_stack q q_stack q q_stack} qb}
+        {align input}
+        {{xqni xbni} nmos 8 0.13 4 {vss q_stack vss q_stack vss} in_top}
+        {align completion}
+        {{xc1nt xc2nb} nmos 1.2 0.13 1 {both_b c1_stack} in_top}
+        {{xc1nb xc2nt} nmos 1.2 0.13 1 {vss c1_stack} in_bottom}
+        {pin in_top}
+    }
+    set pitems {
+        {{xsrt xsrb} pmos 0.3 0.13 1 {sense_top vdd} arbiter_clock}
+        {{xsdt xsdb} pmos 0.3 0.13 1 {drain_top vdd} arbiter_clock}
+        {{xspt xspb} pmos 1 0.13 1 {sense_top vdd} sense_bottom}
+        {{xhtp xhbp} pmos 0.8 0.13 1 {hold_top vdd} sense_top}
+        {{xhtf xhbf} pmos 0.8 0.13 1 {hold_top vdd} hold_bottom}
+        {{xodp xomp} pmos 1.5 0.13 1 {main_dummy vdd} hold_top}
+        {pin main_dummy}
+        {pin arbiter_clock}
+        {pin q}
+        {align latch}
+        {{xqpf xbpf} pmos 10 0.13 4 {vdd q vdd q vdd} qb}
+        {align input}
+        {{xqpi xbpi} pmos 0.6 0.13 1 {q vdd} in_top}
+        {align completion}
+        {{xc1pt xc2pb} pmos 0.6 0.13 1 {both_b vdd} in_top}
+        {{xc1pb xc2pt} pmos 0.6 0.13 1 {both_b vdd} in_bottom}
+    }
+
+    # TRACKS
+    set tracks {
+        tail {q_stack qb_stack hold_top_stack hold_bottom_stack c1_stack c2_stack}
+        in_top in_bottom q qb {drain_top drain_bottom} sense_top sense_bottom
+        hold_top hold_bottom {main_dummy main} both_b arbiter_clock
+    }
+
+    lassign [layout_frame 0 [concat [dict get $centre n] $nitems] [concat [dict get $centre p] $pitems] $tracks] \
+        channel height
+    set half [layout_mirrored $centre $nitems $pitems]
+    layout_channel $channel $tracks
+    layout_rails [expr {-$half}] $half 0 $height [expr {$channel + ([llength $tracks] - 1) * $layout(track_pitch) + 0.3}]
+    layout_save kazrace_arbiter $folder
+}
