@@ -118,22 +118,25 @@ proc layout_pin {row net x} {
 }
 
 # Items of one row from x in direction d: {name kind w l ng nets gate}, {pin net} or
-# {align mark}, which starts every row at the same x there. A name may be a pair, the
-# second for the twin that half 1 draws under the twin nets.
-proc layout_items {row items x d marks {half 0}} {
+# {align mark}, which starts every row at the same x there. With twin 1 a device is drawn
+# as its twin: the second of a pair of names, under the twin nets. A pin may name a pair
+# of nets likewise, and a pin on net - only keeps its column free.
+proc layout_items {row items x d marks {twin 0}} {
     foreach item $items {
         switch [lindex $item 0] {
             pin {
-                layout_pin $row [layout_twin [lindex $item 1] $half] $x
+                set net [lindex $item 1]
+                set net [expr {[llength $net] == 2 ? [lindex $net $twin] : [layout_twin $net $twin]}]
+                if {$net ne "-"} {layout_pin $row $net $x}
                 set x [expr {$x + $d * $::layout(exit)}]
             }
             align {set x [expr {$d * [dict get $marks [lindex $item 1]]}]}
             default {
                 lassign $item names kind w l ng nets gate
                 set twins {}
-                foreach net $nets {lappend twins [layout_twin $net $half]}
-                set x [layout_transistor $row [lindex $names $half] $kind $w $l $ng $twins \
-                    [layout_twin $gate $half] $x $d]
+                foreach net $nets {lappend twins [layout_twin $net $twin]}
+                set x [layout_transistor $row [lindex $names $twin] $kind $w $l $ng $twins \
+                    [layout_twin $gate $twin] $x $d]
             }
         }
     }
@@ -274,26 +277,36 @@ proc layout_save {cell folder} {
 }
 
 # Mirrored row pair: centre devices once with gates looped on both sides, then the top
-# side's devices leftwards and their bottom-side twins rightwards. Returns the half width.
-proc layout_mirrored {centre nitems pitems} {
+# side's devices leftwards and their bottom-side twins rightwards. Devices of neither side
+# follow outwards, from ends {left {n .. p ..} right {n .. p ..}}. Returns both edges.
+proc layout_mirrored {centre rows {ends {}}} {
     global layout
     set x 0
     foreach item [concat [dict get $centre n] [dict get $centre p]] {
         set x [expr {max($x, [lindex $item 4] * [layout_pitch [lindex $item 3]] / 2.0 + $layout(loop) + $layout(exit))}]
     }
-    set marks [layout_marks [list $nitems $pitems] $x]
-    foreach row {n p} items [list $nitems $pitems] {
+    foreach row {n p} {
         foreach item [dict get $centre $row] {
             lassign $item name kind w l ng nets gate
             set start [expr {-$ng * [layout_pitch $l] / 2.0 - $layout(lead)}]
             layout_transistor $row $name $kind $w $l $ng $nets $gate $start 1 2
         }
-        set layout(flip) -1
-        set edge($row) [layout_items $row $items $x 1 $marks 0]
-        set layout(flip) 1
-        layout_items $row $items $x 1 $marks 1
     }
-    return [expr {max($edge(n), $edge(p))}]
+    set edges {}
+    foreach side {left right} twin {0 1} flip {-1 1} {
+        set extra [expr {[dict exists $ends $side] ? [dict get $ends $side] : {n {} p {}}}]
+        set marks [layout_marks [list [concat [dict get $rows n] [dict get $extra n]] \
+            [concat [dict get $rows p] [dict get $extra p]]] $x]
+        set layout(flip) $flip
+        set edge 0
+        foreach row {n p} {
+            set end [layout_items $row [dict get $rows $row] $x 1 $marks $twin]
+            set edge [expr {max($edge, [layout_items $row [dict get $extra $row] $end 1 $marks])}]
+        }
+        lappend edges [expr {$flip * $edge}]
+    }
+    set layout(flip) 1
+    return $edges
 }
 
 # KAZRACE_ARBITER
@@ -358,8 +371,152 @@ proc kazrace_arbiter_draw {{folder build/layout}} {
 
     lassign [layout_frame 0 [concat [dict get $centre n] $nitems] [concat [dict get $centre p] $pitems] $tracks] \
         channel height
-    set half [layout_mirrored $centre $nitems $pitems]
+    lassign [layout_mirrored $centre [list n $nitems p $pitems]] left right
     layout_channel $channel $tracks
-    layout_rails [expr {-$half}] $half 0 $height [expr {$channel + ([llength $tracks] - 1) * $layout(track_pitch) + 0.3}]
+    layout_rails $left $right 0 $height [expr {$channel + ([llength $tracks] - 1) * $layout(track_pitch) + 0.3}]
     layout_save kazrace_arbiter $folder
+}
+
+# KAZRACE_SHADOW
+
+proc kazrace_shadow_draw {{folder build/layout}} {
+    global layout
+    layout_begin kazrace_shadow
+    set layout(ports) {arbiter_clock q qb main shadow flag response done vdd vss}
+    set layout(twins) {
+        q qb qb q drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
+        hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack
+        shadow_b shadow e1_stack e2_stack
+    }
+
+    # SAMPLER AND COMPLETION
+    # Laid out as the arbiter's main sampler, so that q, qb, arbiter_clock and main meet
+    # the arbiter's pins at the same x.
+    set centre {
+        n {{xd6n nmos 1 0.13 2 {shadow_clock vss shadow_clock} delay5}}
+        p {{xd6p pmos 1.5 0.13 2 {shadow_clock vdd shadow_clock} delay5}}
+    }
+    set nitems {
+        {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} shadow_clock}
+        {{xsit xsib} nmos 1 0.13 1 {tail drain_top} qb}
+        {{xsnt xsnb} nmos 1.5 0.13 1 {sense_top drain_top} sense_bottom}
+        {{xhtn xhbn} nmos 1 0.13 1 {hold_top hold_top_stack} sense_top}
+        {{xhtm xhbm} nmos 1 0.13 1 {hold_top_stack vss} hold_bottom}
+        {{xobn xosn} nmos 1 0.13 1 {shadow_b vss} hold_top}
+        {pin {- main}}
+        {pin arbiter_clock}
+        {pin q}
+        {align completion}
+        {{xe1nt xe2nb} nmos 0.3 0.13 1 {decided e1_stack} sense_top}
+        {{xe1nb xe2nt} nmos 0.3 0.13 1 {vss e1_stack} sense_bottom}
+    }
+    set pitems {
+        {{xsrt xsrb} pmos 0.3 0.13 1 {sense_top vdd} shadow_clock}
+        {{xsdt xsdb} pmos 0.3 0.13 1 {drain_top vdd} shadow_clock}
+        {{xspt xspb} pmos 1 0.13 1 {sense_top vdd} sense_bottom}
+        {{xhtp xhbp} pmos 0.8 0.13 1 {hold_top vdd} sense_top}
+        {{xhtf xhbf} pmos 0.8 0.13 1 {hold_top vdd} hold_bottom}
+        {{xobp xosp} pmos 1.5 0.13 1 {shadow_b vdd} hold_top}
+        {pin shadow_b}
+        {align completion}
+        {{xe1pt xe2pb} pmos 0.3 0.13 1 {decided vdd} sense_top}
+        {{xe1pb xe2pt} pmos 0.3 0.13 1 {decided vdd} sense_bottom}
+    }
+
+    # DONE, SETTLE AND DELAY LINES
+    # The chains run inwards, so that each stage's output meets the next stage's gate loop.
+    set left {
+        n {
+            {xdn1 nmos 0.45 0.13 1 {done_b done_stack} arbiter_clock}
+            {xdn2 nmos 0.45 0.13 1 {done_stack vss} settle8}
+            {xdon nmos 0.5 0.13 1 {done vss} done_b}
+            {pin -}
+            {xw8n nmos 0.3 0.3 1 {settle8 vss} settle7}
+            {xw7n nmos 0.3 0.3 1 {settle7 vss} settle6}
+            {xw6n nmos 0.3 0.3 1 {settle6 vss} settle5}
+            {xw5n nmos 0.3 0.3 1 {settle5 vss} settle4}
+            {xw4n nmos 0.3 0.13 1 {settle4 vss} settle3}
+            {xw3n nmos 0.3 0.13 1 {settle3 vss} settle2}
+            {xw2n nmos 0.3 0.13 1 {settle2 vss} settle1}
+            {xw1n nmos 0.3 0.13 1 {settle1 vss} decided}
+            {xd5n nmos 0.3 0.13 1 {delay5 vss} delay4}
+            {xd4n nmos 0.3 0.3 1 {delay4 vss} delay3}
+            {xd3n nmos 0.3 0.3 1 {delay3 vss} delay2}
+            {xd2n nmos 0.3 0.3 1 {delay2 vss} delay1}
+            {xd1n nmos 0.3 0.3 1 {delay1 vss} arbiter_clock}
+        }
+        p {
+            {xdp1 pmos 0.45 0.13 1 {done_b vdd} arbiter_clock}
+            {xdp2 pmos 0.45 0.13 1 {done_b vdd} settle8}
+            {xdop pmos 0.75 0.13 1 {done vdd} done_b}
+            {pin done}
+            {xw8p pmos 0.45 0.3 1 {settle8 vdd} settle7}
+            {xw7p pmos 0.45 0.3 1 {settle7 vdd} settle6}
+            {xw6p pmos 0.45 0.3 1 {settle6 vdd} settle5}
+            {xw5p pmos 0.45 0.3 1 {settle5 vdd} settle4}
+            {xw4p pmos 0.45 0.13 1 {settle4 vdd} settle3}
+            {xw3p pmos 0.45 0.13 1 {settle3 vdd} settle2}
+            {xw2p pmos 0.45 0.13 1 {settle2 vdd} settle1}
+            {xw1p pmos 0.45 0.13 1 {settle1 vdd} decided}
+            {xd5p pmos 0.45 0.13 1 {delay5 vdd} delay4}
+            {xd4p pmos 0.45 0.3 1 {delay4 vdd} delay3}
+            {xd3p pmos 0.45 0.3 1 {delay3 vdd} delay2}
+            {xd2p pmos 0.45 0.3 1 {delay2 vdd} delay1}
+            {xd1p pmos 0.45 0.3 1 {delay1 vdd} arbiter_clock}
+        }
+    }
+
+    # FLAG AND OUTPUT MUX
+    # Each column pairs the nMOS and the pMOS that share a gate.
+    set right {
+        n {
+            {xmbn nmos 0.3 0.13 1 {main_b vss} main}
+            {xfn1 nmos 0.6 0.13 1 {flag flag_true} main}
+            {xfn2 nmos 0.6 0.13 1 {flag_true vss} shadow}
+            {xfn3 nmos 0.6 0.13 1 {flag flag_false} shadow_b}
+            {xfn4 nmos 0.6 0.13 1 {flag_false vss} main_b}
+            {xfbn nmos 0.6 0.13 1 {flag_b vss} flag}
+            {pin -}
+            {xrn1 nmos 1.2 0.13 1 {response_b response_shadow} flag}
+            {xrn2 nmos 1.2 0.13 1 {response_shadow vss} shadow}
+            {xrn3 nmos 1.2 0.13 1 {response_b response_main} flag_b}
+            {xrn4 nmos 1.2 0.13 1 {response_main vss} main}
+            {xron nmos 0.5 0.13 1 {response vss} response_b}
+            {pin -}
+        }
+        p {
+            {xmbp pmos 0.45 0.13 1 {main_b vdd} main}
+            {xfp1 pmos 0.9 0.13 1 {flag_pull vdd} main}
+            {xfp2 pmos 0.9 0.13 1 {flag_pull vdd} shadow}
+            {xfp4 pmos 0.9 0.13 1 {flag flag_pull} shadow_b}
+            {xfp3 pmos 0.9 0.13 1 {flag flag_pull} main_b}
+            {xfbp pmos 0.9 0.13 1 {flag_b vdd} flag}
+            {pin flag}
+            {xrp1 pmos 1.8 0.13 1 {response_pull vdd} flag}
+            {xrp2 pmos 1.8 0.13 1 {response_pull vdd} shadow}
+            {xrp3 pmos 1.8 0.13 1 {response_b response_pull} flag_b}
+            {xrp4 pmos 1.8 0.13 1 {response_b response_pull} main}
+            {xrop pmos 0.75 0.13 1 {response vdd} response_b}
+            {pin response}
+        }
+    }
+
+    # TRACKS
+    set tracks {
+        {tail done_stack flag_true response_shadow}
+        {hold_top_stack hold_bottom_stack e1_stack e2_stack flag_false response_main}
+        {delay1 delay2 delay3 delay4 settle1 settle2 settle3 settle4 settle5 settle6 settle7}
+        q qb {drain_top drain_bottom} sense_top sense_bottom hold_top hold_bottom main
+        shadow_b shadow decided shadow_clock delay5 arbiter_clock
+        {settle8 main_b} {done_b flag_b} {done response_b} flag response
+        {flag_pull response_pull}
+    }
+
+    set nall [concat [dict get $centre n] $nitems [dict get $left n] [dict get $right n]]
+    set pall [concat [dict get $centre p] $pitems [dict get $left p] [dict get $right p]]
+    lassign [layout_frame 0 $nall $pall $tracks] channel height
+    lassign [layout_mirrored $centre [list n $nitems p $pitems] [list left $left right $right]] left right
+    layout_channel $channel $tracks
+    layout_rails $left $right 0 $height [expr {$channel + ([llength $tracks] - 1) * $layout(track_pitch) + 0.3}]
+    layout_save kazrace_shadow $folder
 }
