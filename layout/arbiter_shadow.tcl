@@ -7,7 +7,7 @@
 # the three cannot leave side by side on one layer.
 array set layout {
     flip 1 rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405 track_pitch 0.42
-    track_clear 0.46 stub_pitch 0.39
+    track_clear 0.46 stub_pitch 0.39 centre 0.3
 }
 
 proc layout_box {layer x1 y1 x2 y2} {
@@ -143,11 +143,22 @@ proc layout_items {row items x d marks {twin 0}} {
     return $x
 }
 
-# Positions of the align marks, the furthest that any row reaches from x
-proc layout_marks {rows x {marks {}}} {
+# Start of the first side device, clear of the centre devices or of the crossovers
+proc layout_start {centre} {
+    set x $::layout(centre)
+    foreach item [concat [dict get $centre n] [dict get $centre p]] {
+        lassign $item name kind w l ng
+        set x [expr {max($x, $ng * [layout_pitch $l] / 2.0 + $::layout(loop) + $::layout(exit))}]
+    }
+    return $x
+}
+
+# Positions of the align marks, the furthest that any row reaches there. Rows are
+# {x items} pairs, and may come from several cells, so that pins meet across cells.
+proc layout_marks {rows {marks {}}} {
     set before $marks
-    foreach items $rows {
-        set at $x
+    foreach row $rows {
+        lassign $row at items
         foreach item $items {
             switch [lindex $item 0] {
                 pin {set at [expr {$at + $::layout(exit)}]}
@@ -161,7 +172,7 @@ proc layout_marks {rows x {marks {}}} {
         }
     }
     if {$marks eq $before} {return $marks}
-    return [layout_marks $rows $x $marks]
+    return [layout_marks $rows $marks]
 }
 
 proc layout_twin {net half} {
@@ -183,7 +194,7 @@ proc layout_frame {base nitems pitems tracks} {
     set nedge [expr {$base + $layout(rail) + $layout(rail_gap) + $layout(pad)}]
     set nconv [expr {$nedge + [layout_finger_max $nitems] + 0.22 + $layout(conv)}]
     set bottom [expr {$nconv + $layout(track_clear)}]
-    set top [expr {$bottom + ([llength $tracks] - 1) * $layout(track_pitch)}]
+    set top [expr {$bottom + ([layout_levels $tracks] - 1) * $layout(track_pitch)}]
     set pconv [expr {$top + $layout(track_clear)}]
     set pedge [expr {$pconv + $layout(conv) + 0.22 + [layout_finger_max $pitems]}]
     array set layout_row_n [list sense 1 edge $nedge rail vss rail_y [expr {$base + $layout(rail) / 2.0}] \
@@ -194,55 +205,86 @@ proc layout_frame {base nitems pitems tracks} {
     return [list $bottom $ceiling]
 }
 
-# Metal2 tracks at y0 upwards, one list of nets per track, and the Metal1 stubs that reach them
+# Metal2 tracks from y0 upwards and the Metal1 stubs that reach them. A track entry lists
+# the nets that share it. {twist a b} takes two tracks, a lower on the left and higher on
+# the right, b the other way, so that a pair crossing the centre line has the same
+# neighbours on both sides. At the centre a crosses over on Metal1 under b's Metal2.
 proc layout_channel {y0 tracks} {
     global layout layout_row_n layout_row_p
-    set stubs [concat $layout_row_n(stubs) $layout_row_p(stubs)]
-    foreach nets $tracks {
-        foreach net $nets {set track($net) $y0}
-        set y0 [expr {$y0 + $layout(track_pitch)}]
-    }
+    set pitch $layout(track_pitch)
+    set d 0.46
     set runs {}
-    foreach stub $stubs {
-        lassign $stub net x y
-        if {![info exists track($net)]} {error "net $net has no track"}
-        set yt $track($net)
-        layout_box m1 [expr {$x - 0.105}] $y [expr {$x + 0.105}] $yt
-        layout_via $x $yt v h
-        lappend span($net) $x
-        lappend runs [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
-    }
-    foreach net [array names span] {
-        set xs [lsort -real $span($net)]
-        layout_box m2 [expr {[lindex $xs 0] - 0.145}] [expr {$track($net) - 0.1}] \
-            [expr {[lindex $xs end] + 0.145}] [expr {$track($net) + 0.1}]
+    foreach entry $tracks {
+        if {[lindex $entry 0] ne "twist"} {
+            foreach net $entry {set level($net,left) $y0; set level($net,right) $y0}
+            set y0 [expr {$y0 + $pitch}]
+            continue
+        }
+        lassign $entry - a b
+        set y1 [expr {$y0 + $pitch}]
+        array set level [list $a,left $y0 $a,right $y1 $b,left $y1 $b,right $y0]
+        layout_via -$d $y0 v h
+        layout_via $d $y1 v h
+        layout_box m1 [expr {-$d - 0.105}] $y0 [expr {-$d + 0.105}] $y1
+        layout_box m1 [expr {-$d - 0.105}] [expr {$y1 - 0.105}] [expr {$d + 0.105}] [expr {$y1 + 0.105}]
+        layout_box m2 -0.1 [expr {$y0 - 0.1}] 0.1 [expr {$y1 + 0.1}]
+        lappend extent($a,$y0) [expr {-$d - 0.145}] [expr {-$d + 0.145}]
+        lappend extent($a,$y1) [expr {$d - 0.145}] [expr {$d + 0.145}]
+        lappend extent($b,$y0) -0.1 0.1
+        lappend extent($b,$y1) -0.1 0.1
+        foreach x [list -$d 0 $d] {lappend runs [list $a $x $y0 $y1]}
+        set y0 [expr {$y1 + $pitch}]
     }
 
-    # Stubs of different nets that would touch, and nets that share a track and overlap
+    # STUBS
+    foreach stub [concat $layout_row_n(stubs) $layout_row_p(stubs)] {
+        lassign $stub net x y
+        set side [expr {$x < 0 ? "left" : "right"}]
+        if {![info exists level($net,$side)]} {error "net $net has no track"}
+        set yt $level($net,$side)
+        layout_box m1 [expr {$x - 0.105}] $y [expr {$x + 0.105}] $yt
+        layout_via $x $yt v h
+        lappend extent($net,$yt) [expr {$x - 0.145}] [expr {$x + 0.145}]
+        lappend runs [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
+    }
+
+    # TRACKS
+    set segments {}
+    foreach key [array names extent] {
+        lassign [split $key ,] net y
+        set xs [lsort -real $extent($key)]
+        layout_box m2 [lindex $xs 0] [expr {$y - 0.1}] [lindex $xs end] [expr {$y + 0.1}]
+        lappend segments [list $net $y [lindex $xs 0] [lindex $xs end]]
+    }
+
+    # Stubs of different nets that would touch, and tracks of different nets that would meet
     set faults {}
     foreach a $runs {
         foreach b $runs {
             lassign $a na xa ya1 ya2
             lassign $b nb xb yb1 yb2
-            if {$na ne $nb && abs($xa - $xb) < $layout(stub_pitch) && $ya1 < $yb2 + 0.2 && $yb1 < $ya2 + 0.2} {
+            if {$na ne $nb && abs($xa - $xb) < $layout(stub_pitch) && $ya1 < $yb2 + 0.47 && $yb1 < $ya2 + 0.47} {
                 lappend faults [format "stubs of %s and %s meet at x = %.2f" $na $nb $xa]
             }
         }
     }
-    foreach nets $tracks {
-        foreach a $nets {
-            foreach b $nets {
-                if {$a ne $b && [info exists span($a)] && [info exists span($b)]} {
-                    set sa [lsort -real $span($a)]
-                    set sb [lsort -real $span($b)]
-                    if {[lindex $sa 0] < [lindex $sb end] + 0.7 && [lindex $sb 0] < [lindex $sa end] + 0.7} {
-                        lappend faults "nets $a and $b overlap on one track"
-                    }
-                }
+    foreach a $segments {
+        foreach b $segments {
+            lassign $a na ya a1 a2
+            lassign $b nb yb b1 b2
+            if {$na ne $nb && $ya == $yb && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {
+                lappend faults "tracks of $na and $nb meet"
             }
         }
     }
     if {$faults ne {}} {error [join [lsort -unique $faults] \n]}
+}
+
+# Number of tracks that the entries take
+proc layout_levels {tracks} {
+    set count 0
+    foreach entry $tracks {incr count [expr {[lindex $entry 0] eq "twist" ? 2 : 1}]}
+    return $count
 }
 
 # Rails and taps across x1..x2: vss at y0 over a substrate tap, vdd at y1 over a well tap
@@ -258,14 +300,6 @@ proc layout_rails {x1 x2 y0 y1 wellbottom} {
     layout_box nsubdiffcont [expr {$x1 + 0.31}] [expr {$y1 - 0.47}] [expr {$x2 - 0.31}] [expr {$y1 - 0.31}]
 }
 
-proc layout_begin {cell} {
-    load $cell -silent
-    cellname delete $cell
-    load $cell -silent
-    box values 0 0 0 0
-    set ::layout(flip) 1
-}
-
 proc layout_save {cell folder} {
     file mkdir $folder
     set here [pwd]
@@ -277,16 +311,12 @@ proc layout_save {cell folder} {
 }
 
 # Mirrored row pair: centre devices once with gates looped on both sides, then the top
-# side's devices leftwards and their bottom-side twins rightwards. Devices of neither side
-# follow outwards, from ends {left {n .. p ..} right {n .. p ..}}. Returns both edges.
-proc layout_mirrored {centre rows {ends {}}} {
+# side's devices leftwards and their bottom-side twins rightwards, then the devices of
+# neither side at the left and right ends. Returns the two outer edges.
+proc layout_mirrored {plan marks} {
     global layout
-    set x 0
-    foreach item [concat [dict get $centre n] [dict get $centre p]] {
-        set x [expr {max($x, [lindex $item 4] * [layout_pitch [lindex $item 3]] / 2.0 + $layout(loop) + $layout(exit))}]
-    }
     foreach row {n p} {
-        foreach item [dict get $centre $row] {
+        foreach item [dict get $plan centre $row] {
             lassign $item name kind w l ng nets gate
             set start [expr {-$ng * [layout_pitch $l] / 2.0 - $layout(lead)}]
             layout_transistor $row $name $kind $w $l $ng $nets $gate $start 1 2
@@ -294,14 +324,11 @@ proc layout_mirrored {centre rows {ends {}}} {
     }
     set edges {}
     foreach side {left right} twin {0 1} flip {-1 1} {
-        set extra [expr {[dict exists $ends $side] ? [dict get $ends $side] : {n {} p {}}}]
-        set marks [layout_marks [list [concat [dict get $rows n] [dict get $extra n]] \
-            [concat [dict get $rows p] [dict get $extra p]]] $x]
         set layout(flip) $flip
         set edge 0
         foreach row {n p} {
-            set end [layout_items $row [dict get $rows $row] $x 1 $marks $twin]
-            set edge [expr {max($edge, [layout_items $row [dict get $extra $row] $end 1 $marks])}]
+            set x [layout_items $row [dict get $plan $row] [layout_start [dict get $plan centre]] 1 $marks $twin]
+            set edge [expr {max($edge, [layout_items $row [dict get $plan $side $row] $x 1 $marks])}]
         }
         lappend edges [expr {$flip * $edge}]
     }
@@ -309,123 +336,139 @@ proc layout_mirrored {centre rows {ends {}}} {
     return $edges
 }
 
-# KAZRACE_ARBITER
+# Rows of a plan for layout_marks
+proc layout_rows {plan} {
+    set x [layout_start [dict get $plan centre]]
+    set rows {}
+    foreach row {n p} {
+        foreach side {left right} {
+            lappend rows [list $x [concat [dict get $plan $row] [dict get $plan $side $row]]]
+        }
+    }
+    return $rows
+}
 
-proc kazrace_arbiter_draw {{folder build/layout}} {
+# A cell from its plan: the dict of ports, twins, centre, n, p, left, right and tracks. Align
+# marks are shared with the plans of the cells in others.
+proc layout_cell {cell plan others folder} {
     global layout
-    layout_begin kazrace_arbiter
-    set layout(ports) {in_top in_bottom arbiter_clock main q qb vdd vss}
-    set layout(twins) {
+    cellname create $cell
+    load $cell
+    set layout(flip) 1
+    set layout(ports) [dict get $plan ports]
+    set layout(twins) [dict get $plan twins]
+    set rows [layout_rows $plan]
+    foreach other $others {set rows [concat $rows [layout_rows $other]]}
+    set marks [layout_marks $rows]
+
+    set tracks [dict get $plan tracks]
+    foreach row {n p} {
+        set all($row) [concat [dict get $plan centre $row] [dict get $plan $row] \
+            [dict get $plan left $row] [dict get $plan right $row]]
+    }
+    lassign [layout_frame 0 $all(n) $all(p) $tracks] channel height
+    lassign [layout_mirrored $plan $marks] left right
+    layout_channel $channel $tracks
+    set well [expr {$channel + ([layout_levels $tracks] - 1) * $layout(track_pitch) + 0.3}]
+    layout_rails $left $right 0 $height $well
+    layout_save $cell $folder
+}
+
+# KAZRACE_ARBITER
+# The latch halves meet at the centre line, so that q and qb stay short. Contact nets run
+# from the centre outwards. Each nMOS shares its column with the pMOS above it, so that
+# their stubs never cross.
+
+proc kazrace_arbiter_plan {} {
+    dict create ports {in_top in_bottom arbiter_clock main q qb vdd vss} twins {
         in_top in_bottom in_bottom in_top q qb qb q q_stack qb_stack c1_stack c2_stack
         drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
         hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack main_dummy main
-    }
-
-    # DEVICES
-    # Centre first, then the top side outwards. Contact nets run from the centre outwards.
-    set centre {
-        n {{xkn nmos 1 0.13 2 {arbiter_clock vss arbiter_clock} both_b}}
-        p {{xkp pmos 1.5 0.13 2 {arbiter_clock vdd arbiter_clock} both_b}}
-    }
-    set nitems {
-        {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} arbiter_clock}
+    } centre {n {} p {}} n {
+        {{xqnf xbnf} nmos 8 0.13 4 {q_stack q q_stack q q_stack} qb}
+        {{xqni xbni} nmos 8 0.13 4 {vss q_stack vss q_stack vss} in_top}
+        {align pins}
+        {align sampler}
         {{xsit xsib} nmos 1 0.13 1 {tail drain_top} qb}
+        {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} arbiter_clock}
         {{xsnt xsnb} nmos 1.5 0.13 1 {sense_top drain_top} sense_bottom}
         {{xhtn xhbn} nmos 1 0.13 1 {hold_top hold_top_stack} sense_top}
         {{xhtm xhbm} nmos 1 0.13 1 {hold_top_stack vss} hold_bottom}
         {{xodn xomn} nmos 1 0.13 1 {main_dummy vss} hold_top}
-        {align latch}
-        {{xqnf xbnf} nmos 8 0.13 4 {q_stack q q_stack q q_stack} qb}
-        {align input}
-        {{xqni xbni} nmos 8 0.13 4 {vss q_stack vss q_stack vss} in_top}
-        {align completion}
         {{xc1nt xc2nb} nmos 1.2 0.13 1 {both_b c1_stack} in_top}
         {{xc1nb xc2nt} nmos 1.2 0.13 1 {vss c1_stack} in_bottom}
+        {{xkn xkn_twin} nmos 0.5 0.13 1 {arbiter_clock vss} both_b}
         {pin in_top}
-    }
-    set pitems {
-        {{xsrt xsrb} pmos 0.3 0.13 1 {sense_top vdd} arbiter_clock}
+    } p {
+        {{xqpf xbpf} pmos 10 0.13 4 {vdd q vdd q vdd} qb}
+        {{xqpi xbpi} pmos 0.6 0.13 1 {q vdd} in_top}
+        {align pins}
+        {pin q}
+        {pin arbiter_clock}
+        {pin main_dummy}
+        {align sampler}
         {{xsdt xsdb} pmos 0.3 0.13 1 {drain_top vdd} arbiter_clock}
+        {{xsrt xsrb} pmos 0.3 0.13 1 {sense_top vdd} arbiter_clock}
         {{xspt xspb} pmos 1 0.13 1 {sense_top vdd} sense_bottom}
         {{xhtp xhbp} pmos 0.8 0.13 1 {hold_top vdd} sense_top}
         {{xhtf xhbf} pmos 0.8 0.13 1 {hold_top vdd} hold_bottom}
         {{xodp xomp} pmos 1.5 0.13 1 {main_dummy vdd} hold_top}
-        {pin main_dummy}
-        {pin arbiter_clock}
-        {pin q}
-        {align latch}
-        {{xqpf xbpf} pmos 10 0.13 4 {vdd q vdd q vdd} qb}
-        {align input}
-        {{xqpi xbpi} pmos 0.6 0.13 1 {q vdd} in_top}
-        {align completion}
         {{xc1pt xc2pb} pmos 0.6 0.13 1 {both_b vdd} in_top}
         {{xc1pb xc2pt} pmos 0.6 0.13 1 {both_b vdd} in_bottom}
-    }
-
-    # TRACKS
-    set tracks {
+        {{xkp xkp_twin} pmos 0.75 0.13 1 {arbiter_clock vdd} both_b}
+    } left {n {} p {}} right {n {} p {}} tracks {
         tail {q_stack qb_stack hold_top_stack hold_bottom_stack c1_stack c2_stack}
-        in_top in_bottom q qb {drain_top drain_bottom} sense_top sense_bottom
-        hold_top hold_bottom {main_dummy main} both_b arbiter_clock
+        {drain_top drain_bottom} {twist hold_top hold_bottom} {main_dummy main}
+        {twist sense_top sense_bottom} both_b {twist in_top in_bottom} {}
+        {twist qb q} {} arbiter_clock
     }
+}
 
-    lassign [layout_frame 0 [concat [dict get $centre n] $nitems] [concat [dict get $centre p] $pitems] $tracks] \
-        channel height
-    lassign [layout_mirrored $centre [list n $nitems p $pitems]] left right
-    layout_channel $channel $tracks
-    layout_rails $left $right 0 $height [expr {$channel + ([llength $tracks] - 1) * $layout(track_pitch) + 0.3}]
-    layout_save kazrace_arbiter $folder
+proc kazrace_arbiter_draw {{folder build/layout}} {
+    layout_cell kazrace_arbiter [kazrace_arbiter_plan] [list [kazrace_shadow_plan]] $folder
 }
 
 # KAZRACE_SHADOW
+# The sampler repeats the arbiter's main sampler, and its pins meet the arbiter's. The delay
+# and settle chains run inwards, so that each stage's output meets the next stage's gate
+# loop. In the flag and mux rows each column pairs the nMOS and the pMOS that share a gate.
 
-proc kazrace_shadow_draw {{folder build/layout}} {
-    global layout
-    layout_begin kazrace_shadow
-    set layout(ports) {arbiter_clock q qb main shadow flag response done vdd vss}
-    set layout(twins) {
+proc kazrace_shadow_plan {} {
+    dict create ports {arbiter_clock q qb main shadow flag response done vdd vss} twins {
         q qb qb q drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
         hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack
         shadow_b shadow e1_stack e2_stack
-    }
-
-    # SAMPLER AND COMPLETION
-    # Laid out as the arbiter's main sampler, so that q, qb, arbiter_clock and main meet
-    # the arbiter's pins at the same x.
-    set centre {
-        n {{xd6n nmos 1 0.13 2 {shadow_clock vss shadow_clock} delay5}}
-        p {{xd6p pmos 1.5 0.13 2 {shadow_clock vdd shadow_clock} delay5}}
-    }
-    set nitems {
-        {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} shadow_clock}
+    } centre {n {} p {}} n {
         {{xsit xsib} nmos 1 0.13 1 {tail drain_top} qb}
+        {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} shadow_clock}
         {{xsnt xsnb} nmos 1.5 0.13 1 {sense_top drain_top} sense_bottom}
+        {align pins}
+        {pin q}
+        {pin arbiter_clock}
+        {pin {- main}}
+        {align sampler}
         {{xhtn xhbn} nmos 1 0.13 1 {hold_top hold_top_stack} sense_top}
         {{xhtm xhbm} nmos 1 0.13 1 {hold_top_stack vss} hold_bottom}
         {{xobn xosn} nmos 1 0.13 1 {shadow_b vss} hold_top}
-        {pin {- main}}
-        {pin arbiter_clock}
-        {pin q}
-        {align completion}
+        {align decision}
         {{xe1nt xe2nb} nmos 0.3 0.13 1 {decided e1_stack} sense_top}
         {{xe1nb xe2nt} nmos 0.3 0.13 1 {vss e1_stack} sense_bottom}
-    }
-    set pitems {
+        {{xd6n xd6n_twin} nmos 0.5 0.13 1 {shadow_clock vss} delay5}
+    } p {
+        {{xsdt xsdb} pmos 0.3 0.13 1 {vdd drain_top} shadow_clock}
         {{xsrt xsrb} pmos 0.3 0.13 1 {sense_top vdd} shadow_clock}
-        {{xsdt xsdb} pmos 0.3 0.13 1 {drain_top vdd} shadow_clock}
         {{xspt xspb} pmos 1 0.13 1 {sense_top vdd} sense_bottom}
+        {align pins}
+        {align sampler}
         {{xhtp xhbp} pmos 0.8 0.13 1 {hold_top vdd} sense_top}
         {{xhtf xhbf} pmos 0.8 0.13 1 {hold_top vdd} hold_bottom}
         {{xobp xosp} pmos 1.5 0.13 1 {shadow_b vdd} hold_top}
         {pin shadow_b}
-        {align completion}
+        {align decision}
         {{xe1pt xe2pb} pmos 0.3 0.13 1 {decided vdd} sense_top}
         {{xe1pb xe2pt} pmos 0.3 0.13 1 {decided vdd} sense_bottom}
-    }
-
-    # DONE, SETTLE AND DELAY LINES
-    # The chains run inwards, so that each stage's output meets the next stage's gate loop.
-    set left {
+        {{xd6p xd6p_twin} pmos 0.75 0.13 1 {shadow_clock vdd} delay5}
+    } left {
         n {
             {xdn1 nmos 0.45 0.13 1 {done_b done_stack} arbiter_clock}
             {xdn2 nmos 0.45 0.13 1 {done_stack vss} settle8}
@@ -464,11 +507,7 @@ proc kazrace_shadow_draw {{folder build/layout}} {
             {xd2p pmos 0.45 0.3 1 {delay2 vdd} delay1}
             {xd1p pmos 0.45 0.3 1 {delay1 vdd} arbiter_clock}
         }
-    }
-
-    # FLAG AND OUTPUT MUX
-    # Each column pairs the nMOS and the pMOS that share a gate.
-    set right {
+    } right {
         n {
             {xmbn nmos 0.3 0.13 1 {main_b vss} main}
             {xfn1 nmos 0.6 0.13 1 {flag flag_true} main}
@@ -499,24 +538,17 @@ proc kazrace_shadow_draw {{folder build/layout}} {
             {xrop pmos 0.75 0.13 1 {response vdd} response_b}
             {pin response}
         }
-    }
-
-    # TRACKS
-    set tracks {
+    } tracks {
         {tail done_stack flag_true response_shadow}
         {hold_top_stack hold_bottom_stack e1_stack e2_stack flag_false response_main}
-        {delay1 delay2 delay3 delay4 settle1 settle2 settle3 settle4 settle5 settle6 settle7}
-        q qb {drain_top drain_bottom} sense_top sense_bottom hold_top hold_bottom main
-        shadow_b shadow decided shadow_clock delay5 arbiter_clock
-        {settle8 main_b} {done_b flag_b} {done response_b} flag response
+        {drain_top drain_bottom delay1 delay2 delay3 delay4 settle1 settle2 settle3 settle4 settle5 settle6 settle7}
+        {twist hold_top hold_bottom} main {twist sense_top sense_bottom} decided {twist qb q} {}
+        shadow_clock delay5 arbiter_clock {settle8 main_b} {done_b flag_b} {done response_b}
+        shadow_b shadow flag response
         {flag_pull response_pull}
     }
+}
 
-    set nall [concat [dict get $centre n] $nitems [dict get $left n] [dict get $right n]]
-    set pall [concat [dict get $centre p] $pitems [dict get $left p] [dict get $right p]]
-    lassign [layout_frame 0 $nall $pall $tracks] channel height
-    lassign [layout_mirrored $centre [list n $nitems p $pitems] [list left $left right $right]] left right
-    layout_channel $channel $tracks
-    layout_rails $left $right 0 $height [expr {$channel + ([llength $tracks] - 1) * $layout(track_pitch) + 0.3}]
-    layout_save kazrace_shadow $folder
+proc kazrace_shadow_draw {{folder build/layout}} {
+    layout_cell kazrace_shadow [kazrace_shadow_plan] [list [kazrace_arbiter_plan]] $folder
 }
