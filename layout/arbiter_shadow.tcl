@@ -1,15 +1,17 @@
 # SHARED LAYOUT HELPERS
+# A cell is one row pair: the vss rail over a substrate tap, a row of nMOS, a channel of
+# Metal2 tracks, a row of pMOS and the vdd rail over a well tap. Devices come from the kit's
+# generator without guard rings. Each source and drain contact leaves on Metal2 through a
+# via, and each gate on Metal1 through a loop round the device's far side, because at the
+# kit's contact pitch the three cannot leave side by side on one layer. In the channel the
+# terminals rise on Metal1 stubs to their tracks.
 
-# Rows of generator devices without guard rings, taps under the rails, and one routing
-# channel between the nMOS and the pMOS row: Metal2 tracks across, Metal1 stubs down and up.
-# A device's source and drain leave on Metal2 through a via on each contact, its gate on
-# Metal1 through a loop round the device's far side, because at the kit's contact pitch
-# the three cannot leave side by side on one layer.
 array set layout {
-    flip 1 rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405 track_pitch 0.42
-    track_clear 0.46 stub_pitch 0.39 centre 0.3
+    rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405 centre 0.3
+    track_pitch 0.42 track_clear 0.46 stub_pitch 0.39 crossover 0.46 flip 1
 }
 
+# Paint a box, mirrored about x = 0 while layout(flip) is -1
 proc layout_box {layer x1 y1 x2 y2} {
     set x1 [expr {$x1 * $::layout(flip)}]
     set x2 [expr {$x2 * $::layout(flip)}]
@@ -18,7 +20,8 @@ proc layout_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via1 with its endcaps along x (h) or y (v) on each metal
+# Via1 with its endcaps along x (h) or y (v) on each metal. The kit's via1_draw refuses a
+# 0.2 um box by rounding, so the cut and both enclosures are painted here.
 proc layout_via {x y m1 m2} {
     foreach layer {m1 m2} dir [list $m1 $m2] inner {0.105 0.1} {
         if {$dir eq "h"} {
@@ -37,7 +40,12 @@ proc layout_label {net layer x1 y1 x2 y2} {
 
 proc layout_pitch {l} {expr {$l + 0.38}}
 
-# Device with its centre at (x, y)
+proc layout_advance {item} {
+    lassign $item names kind w l ng
+    expr {$::layout(lead) + $ng * [layout_pitch $l] + $::layout(loop) + $::layout(exit)}
+}
+
+# Generator device centred at (x, y). gencell places by the lower left of the bounding box.
 proc layout_place {name kind w l nf x y} {
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf guard 0 \
@@ -50,46 +58,38 @@ proc layout_place {name kind w l nf x y} {
     select clear
 }
 
-proc layout_advance {item} {
-    lassign $item names kind w l ng
-    expr {$::layout(lead) + $ng * [layout_pitch $l] + $::layout(loop) + $::layout(exit)}
-}
-
-# One transistor of a row, from x in direction d, contact nets in that order. The row's
-# rail net goes to the rail, every other net into the channel as a stub. A centre device
-# (loops 2) has its gate looped round both sides.
-proc layout_transistor {row name kind wtotal l ng nets gate x d {loops 1}} {
+# One transistor from x outwards, w its total width over ng fingers, nets those of its
+# contacts from x outwards. The row's rail net goes down to the rail, every other net into
+# the channel. Returns where the next device starts.
+proc layout_transistor {row name kind wtotal l ng nets gate x} {
     upvar #0 layout_row_$row geometry
     set w [expr {$wtotal / double($ng)}]
     set p [layout_pitch $l]
     set s $geometry(sense)
-    set xs [expr {$x + $d * $::layout(lead)}]
+    set xs [expr {$x + $::layout(lead)}]
     set yc [expr {$geometry(edge) + $s * $w / 2.0}]
-    set xc [expr {$xs + $d * $ng * $p / 2.0}]
-    layout_place $name $kind $w $l $ng $xc $yc
+    layout_place $name $kind $w $l $ng [expr {$xs + $ng * $p / 2.0}] $yc
 
     # GATE LOOP
     set outer [expr {$w / 2.0 + 0.22}]
-    set xg [expr {$xs + $d * ($ng * $p + $::layout(loop))}]
-    set sides [expr {$loops == 2 ? [list $xg [expr {2 * $xc - $xg}]] : [list $xg]}]
-    foreach xe $sides {
-        set dir [expr {$xe > $xc ? 1 : -1}]
-        set xnear [expr {$xc + $dir * ($ng / 2.0 - 0.5) * $p}]
-        foreach yp [list [expr {$yc - $outer}] [expr {$yc + $outer}]] {
-            layout_box m1 [expr {$xnear - $dir * 0.13}] [expr {$yp - 0.08}] [expr {$xe + $dir * 0.1}] [expr {$yp + 0.08}]
-        }
-        layout_box m1 [expr {$xe - 0.1}] [expr {$yc - $outer - 0.08}] [expr {$xe + 0.1}] [expr {$yc + $outer + 0.08}]
-        lappend geometry(stubs) [list $gate [expr {$xe * $::layout(flip)}] [expr {$yc + $s * $outer}]]
+    set xg [expr {$xs + $ng * $p + $::layout(loop)}]
+    set xlast [expr {$xs + ($ng - 0.5) * $p}]
+    foreach yp [list [expr {$yc - $outer}] [expr {$yc + $outer}]] {
+        layout_box m1 [expr {$xlast - 0.13}] [expr {$yp - 0.08}] [expr {$xg + 0.1}] [expr {$yp + 0.08}]
     }
+    layout_box m1 [expr {$xg - 0.1}] [expr {$yc - $outer - 0.08}] [expr {$xg + 0.1}] [expr {$yc + $outer + 0.08}]
+    lappend geometry(stubs) [list $gate [expr {$xg * $::layout(flip)}] [expr {$yc + $s * $outer}]]
 
     # SOURCE AND DRAIN
+    # Under 0.5 um a contact's Metal1 misses the 0.09 um2 minimum area, so the outer pads
+    # grow outwards, into the room that lead and loop keep free.
     set yconv [expr {$yc + $s * ($outer + $::layout(conv))}]
     set x $xs
     foreach net $nets i [lsearch -all $nets *] {
         layout_via $x $yc h v
         if {$w < 0.5 && ($i == 0 || $i == $ng)} {
-            set outward [expr {$i == 0 ? -$d : $d}]
-            layout_box m1 [expr {$x - $outward * 0.145}] [expr {$yc - 0.105}] [expr {$x + $outward * 0.285}] [expr {$yc + 0.105}]
+            set out [expr {$i == 0 ? -1 : 1}]
+            layout_box m1 [expr {$x - $out * 0.145}] [expr {$yc - 0.105}] [expr {$x + $out * 0.285}] [expr {$yc + 0.105}]
         }
         if {$net eq $geometry(rail)} {
             layout_box m2 [expr {$x - 0.1}] $yc [expr {$x + 0.1}] $geometry(rail_y)
@@ -99,12 +99,12 @@ proc layout_transistor {row name kind wtotal l ng nets gate x d {loops 1}} {
             layout_via $x $yconv v v
             lappend geometry(stubs) [list $net [expr {$x * $::layout(flip)}] $yconv]
         }
-        set x [expr {$x + $d * $p}]
+        set x [expr {$x + $p}]
     }
-    return [expr {$xg + $d * $::layout(exit)}]
+    return [expr {$xg + $::layout(exit)}]
 }
 
-# Pin on Metal2 from the cell's edge into the channel, labelled if the net is a port
+# Pin on Metal2 from the cell's edge into the channel, labelled if its net is a port
 proc layout_pin {row net x} {
     upvar #0 layout_row_$row geometry
     set y1 $geometry(pin_y)
@@ -117,48 +117,43 @@ proc layout_pin {row net x} {
     lappend geometry(stubs) [list $net [expr {$x * $::layout(flip)}] $y2]
 }
 
-# Items of one row from x in direction d: {name kind w l ng nets gate}, {pin net} or
-# {align mark}, which starts every row at the same x there. With twin 1 a device is drawn
-# as its twin: the second of a pair of names, under the twin nets. A pin may name a pair
-# of nets likewise, and a pin on net - only keeps its column free.
-proc layout_items {row items x d marks {twin 0}} {
+proc layout_twin {net twin} {
+    if {$twin && [dict exists $::layout(twins) $net]} {return [dict get $::layout(twins) $net]}
+    return $net
+}
+
+# Items of one row from x outwards: {name kind w l ng nets gate}, {pin net}, or {align mark},
+# which starts every row at the same x there. With twin 1 a device is drawn as its twin: the
+# second of its pair of names, under the twin nets. A pin may name a pair of nets likewise,
+# and a pin on net - only keeps its column free.
+proc layout_items {row items x marks {twin 0}} {
     foreach item $items {
         switch [lindex $item 0] {
             pin {
                 set net [lindex $item 1]
                 set net [expr {[llength $net] == 2 ? [lindex $net $twin] : [layout_twin $net $twin]}]
                 if {$net ne "-"} {layout_pin $row $net $x}
-                set x [expr {$x + $d * $::layout(exit)}]
+                set x [expr {$x + $::layout(exit)}]
             }
-            align {set x [expr {$d * [dict get $marks [lindex $item 1]]}]}
+            align {set x [dict get $marks [lindex $item 1]]}
             default {
                 lassign $item names kind w l ng nets gate
                 set twins {}
                 foreach net $nets {lappend twins [layout_twin $net $twin]}
                 set x [layout_transistor $row [lindex $names $twin] $kind $w $l $ng $twins \
-                    [layout_twin $gate $twin] $x $d]
+                    [layout_twin $gate $twin] $x]
             }
         }
     }
     return $x
 }
 
-# Start of the first side device, clear of the centre devices or of the crossovers
-proc layout_start {centre} {
-    set x $::layout(centre)
-    foreach item [concat [dict get $centre n] [dict get $centre p]] {
-        lassign $item name kind w l ng
-        set x [expr {max($x, $ng * [layout_pitch $l] / 2.0 + $::layout(loop) + $::layout(exit))}]
-    }
-    return $x
-}
-
-# Positions of the align marks, the furthest that any row reaches there. Rows are
-# {x items} pairs, and may come from several cells, so that pins meet across cells.
+# Positions of the align marks, the furthest that any row reaches there. The rows may come
+# from several plans, so that pins of stacked cells meet.
 proc layout_marks {rows {marks {}}} {
     set before $marks
-    foreach row $rows {
-        lassign $row at items
+    foreach items $rows {
+        set at $::layout(centre)
         foreach item $items {
             switch [lindex $item 0] {
                 pin {set at [expr {$at + $::layout(exit)}]}
@@ -175,9 +170,18 @@ proc layout_marks {rows {marks {}}} {
     return [layout_marks $rows $marks]
 }
 
-proc layout_twin {net half} {
-    if {$half && [dict exists $::layout(twins) $net]} {return [dict get $::layout(twins) $net]}
-    return $net
+proc layout_rows {plan} {
+    set rows {}
+    foreach row {n p} {
+        foreach side {left right} {lappend rows [concat [dict get $plan $row] [dict get $plan $side $row]]}
+    }
+    return $rows
+}
+
+proc layout_levels {tracks} {
+    set count 0
+    foreach entry $tracks {incr count [expr {[lindex $entry 0] eq "twist" ? 2 : 1}]}
+    return $count
 }
 
 proc layout_finger_max {items} {
@@ -188,18 +192,18 @@ proc layout_finger_max {items} {
     return $width
 }
 
-# Vertical frame of one row pair: vss rail, nMOS row, channel, pMOS row, vdd rail
-proc layout_frame {base nitems pitems tracks} {
+# Heights of the rows, the channel and the rails. Returns the lowest track and the top edge.
+proc layout_frame {nitems pitems tracks} {
     global layout layout_row_n layout_row_p
-    set nedge [expr {$base + $layout(rail) + $layout(rail_gap) + $layout(pad)}]
+    set nedge [expr {$layout(rail) + $layout(rail_gap) + $layout(pad)}]
     set nconv [expr {$nedge + [layout_finger_max $nitems] + 0.22 + $layout(conv)}]
     set bottom [expr {$nconv + $layout(track_clear)}]
     set top [expr {$bottom + ([layout_levels $tracks] - 1) * $layout(track_pitch)}]
     set pconv [expr {$top + $layout(track_clear)}]
     set pedge [expr {$pconv + $layout(conv) + 0.22 + [layout_finger_max $pitems]}]
-    array set layout_row_n [list sense 1 edge $nedge rail vss rail_y [expr {$base + $layout(rail) / 2.0}] \
-        conv_y $nconv pin_y $base stubs {}]
     set ceiling [expr {$pedge + $layout(pad) + $layout(rail_gap) + $layout(rail)}]
+    array set layout_row_n [list sense 1 edge $nedge rail vss rail_y [expr {$layout(rail) / 2.0}] \
+        conv_y $nconv pin_y 0 stubs {}]
     array set layout_row_p [list sense -1 edge $pedge rail vdd rail_y [expr {$ceiling - $layout(rail) / 2.0}] \
         conv_y $pconv pin_y $ceiling stubs {}]
     return [list $bottom $ceiling]
@@ -212,11 +216,13 @@ proc layout_frame {base nitems pitems tracks} {
 proc layout_channel {y0 tracks} {
     global layout layout_row_n layout_row_p
     set pitch $layout(track_pitch)
-    set d 0.46
+    set d $layout(crossover)
     set runs {}
+
+    # CROSSOVERS
     foreach entry $tracks {
         if {[lindex $entry 0] ne "twist"} {
-            foreach net $entry {set level($net,left) $y0; set level($net,right) $y0}
+            foreach net $entry {array set level [list $net,left $y0 $net,right $y0]}
             set y0 [expr {$y0 + $pitch}]
             continue
         }
@@ -257,7 +263,8 @@ proc layout_channel {y0 tracks} {
         lappend segments [list $net $y [lindex $xs 0] [lindex $xs end]]
     }
 
-    # Stubs of different nets that would touch, and tracks of different nets that would meet
+    # Stubs of different nets that would touch, and tracks of different nets that would
+    # meet, stop the script here with their places.
     set faults {}
     foreach a $runs {
         foreach b $runs {
@@ -280,98 +287,61 @@ proc layout_channel {y0 tracks} {
     if {$faults ne {}} {error [join [lsort -unique $faults] \n]}
 }
 
-# Number of tracks that the entries take
-proc layout_levels {tracks} {
-    set count 0
-    foreach entry $tracks {incr count [expr {[lindex $entry 0] eq "twist" ? 2 : 1}]}
-    return $count
-}
-
-# Rails and taps across x1..x2: vss at y0 over a substrate tap, vdd at y1 over a well tap
-proc layout_rails {x1 x2 y0 y1 wellbottom} {
-    global layout
-    set r $layout(rail)
-    layout_box nwell $x1 $wellbottom $x2 $y1
-    layout_label vss m1 $x1 $y0 $x2 [expr {$y0 + $r}]
-    layout_box psubdiff [expr {$x1 + 0.2}] [expr {$y0 + 0.25}] [expr {$x2 - 0.2}] [expr {$y0 + 0.55}]
-    layout_box psubdiffcont [expr {$x1 + 0.27}] [expr {$y0 + 0.32}] [expr {$x2 - 0.27}] [expr {$y0 + 0.48}]
+# Rails over their taps from x1 to x2, vss at the bottom edge and vdd at y1 on top
+proc layout_rails {x1 x2 y1 well} {
+    set r $::layout(rail)
+    layout_box nwell $x1 $well $x2 $y1
+    layout_label vss m1 $x1 0 $x2 $r
+    layout_box psubdiff [expr {$x1 + 0.2}] 0.25 [expr {$x2 - 0.2}] 0.55
+    layout_box psubdiffcont [expr {$x1 + 0.27}] 0.32 [expr {$x2 - 0.27}] 0.48
     layout_label vdd m1 $x1 [expr {$y1 - $r}] $x2 $y1
     layout_box nsubdiff [expr {$x1 + 0.24}] [expr {$y1 - 0.54}] [expr {$x2 - 0.24}] [expr {$y1 - 0.24}]
     layout_box nsubdiffcont [expr {$x1 + 0.31}] [expr {$y1 - 0.47}] [expr {$x2 - 0.31}] [expr {$y1 - 0.31}]
 }
 
-proc layout_save {cell folder} {
-    file mkdir $folder
-    set here [pwd]
-    cd $folder
-    select top cell
-    writeall force
-    save $cell
-    cd $here
-}
-
-# Mirrored row pair: centre devices once with gates looped on both sides, then the top
-# side's devices leftwards and their bottom-side twins rightwards, then the devices of
-# neither side at the left and right ends. Returns the two outer edges.
-proc layout_mirrored {plan marks} {
-    global layout
-    foreach row {n p} {
-        foreach item [dict get $plan centre $row] {
-            lassign $item name kind w l ng nets gate
-            set start [expr {-$ng * [layout_pitch $l] / 2.0 - $layout(lead)}]
-            layout_transistor $row $name $kind $w $l $ng $nets $gate $start 1 2
-        }
-    }
-    set edges {}
-    foreach side {left right} twin {0 1} flip {-1 1} {
-        set layout(flip) $flip
-        set edge 0
-        foreach row {n p} {
-            set x [layout_items $row [dict get $plan $row] [layout_start [dict get $plan centre]] 1 $marks $twin]
-            set edge [expr {max($edge, [layout_items $row [dict get $plan $side $row] $x 1 $marks])}]
-        }
-        lappend edges [expr {$flip * $edge}]
-    }
-    set layout(flip) 1
-    return $edges
-}
-
-# Rows of a plan for layout_marks
-proc layout_rows {plan} {
-    set x [layout_start [dict get $plan centre]]
-    set rows {}
-    foreach row {n p} {
-        foreach side {left right} {
-            lappend rows [list $x [concat [dict get $plan $row] [dict get $plan $side $row]]]
-        }
-    }
-    return $rows
-}
-
-# A cell from its plan: the dict of ports, twins, centre, n, p, left, right and tracks. Align
-# marks are shared with the plans of the cells in others.
+# A cell from its plan, the dict of ports, twins, n, p, left, right and tracks. n and p hold
+# the top side's devices, drawn leftwards and mirrored rightwards as their twins; left and
+# right hold devices of neither side, drawn further out. Align marks are shared with the
+# plans in others. The cell and its devices are saved into folder.
 proc layout_cell {cell plan others folder} {
     global layout
     cellname create $cell
     load $cell
-    set layout(flip) 1
     set layout(ports) [dict get $plan ports]
     set layout(twins) [dict get $plan twins]
     set rows [layout_rows $plan]
     foreach other $others {set rows [concat $rows [layout_rows $other]]}
     set marks [layout_marks $rows]
 
-    set tracks [dict get $plan tracks]
+    # ROWS
     foreach row {n p} {
-        set all($row) [concat [dict get $plan centre $row] [dict get $plan $row] \
-            [dict get $plan left $row] [dict get $plan right $row]]
+        set all($row) [concat [dict get $plan $row] [dict get $plan left $row] [dict get $plan right $row]]
     }
-    lassign [layout_frame 0 $all(n) $all(p) $tracks] channel height
-    lassign [layout_mirrored $plan $marks] left right
+    set tracks [dict get $plan tracks]
+    lassign [layout_frame $all(n) $all(p) $tracks] channel height
+    set edges {}
+    foreach side {left right} twin {0 1} flip {-1 1} {
+        set layout(flip) $flip
+        set edge 0
+        foreach row {n p} {
+            set x [layout_items $row [dict get $plan $row] $layout(centre) $marks $twin]
+            set edge [expr {max($edge, [layout_items $row [dict get $plan $side $row] $x $marks])}]
+        }
+        lappend edges [expr {$flip * $edge}]
+    }
+    set layout(flip) 1
+
+    # CHANNEL AND RAILS
     layout_channel $channel $tracks
     set well [expr {$channel + ([layout_levels $tracks] - 1) * $layout(track_pitch) + 0.3}]
-    layout_rails $left $right 0 $height $well
-    layout_save $cell $folder
+    layout_rails {*}$edges $height $well
+
+    # SAVE
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    writeall force
+    cd $here
 }
 
 # KAZRACE_ARBITER
@@ -384,7 +354,7 @@ proc kazrace_arbiter_plan {} {
         in_top in_bottom in_bottom in_top q qb qb q q_stack qb_stack c1_stack c2_stack
         drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
         hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack main_dummy main
-    } centre {n {} p {}} n {
+    } n {
         {{xqnf xbnf} nmos 8 0.13 4 {q_stack q q_stack q q_stack} qb}
         {{xqni xbni} nmos 8 0.13 4 {vss q_stack vss q_stack vss} in_top}
         {align pins}
@@ -438,7 +408,7 @@ proc kazrace_shadow_plan {} {
         q qb qb q drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
         hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack
         shadow_b shadow e1_stack e2_stack
-    } centre {n {} p {}} n {
+    } n {
         {{xsit xsib} nmos 1 0.13 1 {tail drain_top} qb}
         {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} shadow_clock}
         {{xsnt xsnb} nmos 1.5 0.13 1 {sense_top drain_top} sense_bottom}
