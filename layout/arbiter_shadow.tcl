@@ -7,7 +7,7 @@
 # terminals rise on Metal1 stubs to their tracks.
 
 array set layout {
-    rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405 centre 0.3
+    rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405 centre 0.7
     track_pitch 0.42 track_clear 0.46 stub_pitch 0.39 crossover 0.46 flip 1
 }
 
@@ -180,7 +180,7 @@ proc layout_rows {plan} {
 
 proc layout_levels {tracks} {
     set count 0
-    foreach entry $tracks {incr count [expr {[lindex $entry 0] eq "twist" ? 2 : 1}]}
+    foreach entry $tracks {incr count [expr {[lindex $entry 0] eq "twist" ? 3 : 1}]}
     return $count
 }
 
@@ -210,9 +210,10 @@ proc layout_frame {nitems pitems tracks} {
 }
 
 # Metal2 tracks from y0 upwards and the Metal1 stubs that reach them. A track entry lists
-# the nets that share it. {twist a b} takes two tracks, a lower on the left and higher on
-# the right, b the other way, so that a pair crossing the centre line has the same
-# neighbours on both sides. At the centre a crosses over on Metal1 under b's Metal2.
+# the nets that share it. {twist a b} takes three tracks, a on the lowest on the left and
+# on the highest on the right, b the other way, with the middle one empty to halve their
+# coupling. So a pair crossing the centre line has the same neighbours on both sides. At
+# the centre a crosses over on Metal1 under b's Metal2.
 proc layout_channel {y0 tracks} {
     global layout layout_row_n layout_row_p
     set pitch $layout(track_pitch)
@@ -227,12 +228,14 @@ proc layout_channel {y0 tracks} {
             continue
         }
         lassign $entry - a b
-        set y1 [expr {$y0 + $pitch}]
+        set y1 [expr {$y0 + 2 * $pitch}]
         array set level [list $a,left $y0 $a,right $y1 $b,left $y1 $b,right $y0]
         layout_via -$d $y0 v h
         layout_via $d $y1 v h
-        layout_box m1 [expr {-$d - 0.105}] $y0 [expr {-$d + 0.105}] $y1
-        layout_box m1 [expr {-$d - 0.105}] [expr {$y1 - 0.105}] [expr {$d + 0.105}] [expr {$y1 + 0.105}]
+        set ym [expr {$y0 + $pitch}]
+        layout_box m1 [expr {-$d - 0.105}] $y0 [expr {-$d + 0.105}] $ym
+        layout_box m1 [expr {-$d - 0.105}] [expr {$ym - 0.105}] [expr {$d + 0.105}] [expr {$ym + 0.105}]
+        layout_box m1 [expr {$d - 0.105}] $ym [expr {$d + 0.105}] $y1
         layout_box m2 -0.1 [expr {$y0 - 0.1}] 0.1 [expr {$y1 + 0.1}]
         lappend extent($a,$y0) [expr {-$d - 0.145}] [expr {-$d + 0.145}]
         lappend extent($a,$y1) [expr {$d - 0.145}] [expr {$d + 0.145}]
@@ -389,7 +392,7 @@ proc kazrace_arbiter_plan {} {
     } left {n {} p {}} right {n {} p {}} tracks {
         tail {q_stack qb_stack hold_top_stack hold_bottom_stack c1_stack c2_stack}
         {drain_top drain_bottom} {twist hold_top hold_bottom} {main_dummy main}
-        {twist sense_top sense_bottom} both_b {twist in_top in_bottom} {}
+        {twist sense_top sense_bottom} both_b {} {twist in_top in_bottom} {}
         {twist qb q} {} arbiter_clock
     }
 }
@@ -512,7 +515,7 @@ proc kazrace_shadow_plan {} {
         {tail done_stack flag_true response_shadow}
         {hold_top_stack hold_bottom_stack e1_stack e2_stack flag_false response_main}
         {drain_top drain_bottom delay1 delay2 delay3 delay4 settle1 settle2 settle3 settle4 settle5 settle6 settle7}
-        {twist hold_top hold_bottom} main {twist sense_top sense_bottom} decided {twist qb q} {}
+        {twist hold_top hold_bottom} main {twist sense_top sense_bottom} decided {} {twist qb q} {}
         shadow_clock delay5 arbiter_clock {settle8 main_b} {done_b flag_b} {done response_b}
         shadow_b shadow flag response
         {flag_pull response_pull}
