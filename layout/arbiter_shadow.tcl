@@ -1,17 +1,11 @@
 # SHARED LAYOUT HELPERS
-# A cell is one row pair: the vss rail over a substrate tap, a row of nMOS, a channel of
-# Metal2 tracks, a row of pMOS and the vdd rail over a well tap. Devices come from the kit's
-# generator without guard rings. Each source and drain contact leaves on Metal2 through a
-# via, and each gate on Metal1 through a loop round the device's far side, because at the
-# kit's contact pitch the three cannot leave side by side on one layer. In the channel the
-# terminals rise on Metal1 stubs to their tracks.
 
 array set layout {
     rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405 centre 0.7
     track_pitch 0.42 track_clear 0.46 stub_pitch 0.39 crossover 0.46 flip 1
 }
 
-# Paint a box, mirrored about x = 0 while layout(flip) is -1
+# Box in um, mirrored about x = 0 while flip is -1
 proc layout_box {layer x1 y1 x2 y2} {
     set x1 [expr {$x1 * $::layout(flip)}]
     set x2 [expr {$x2 * $::layout(flip)}]
@@ -45,7 +39,7 @@ proc layout_advance {item} {
     expr {$::layout(lead) + $ng * [layout_pitch $l] + $::layout(loop) + $::layout(exit)}
 }
 
-# Generator device centred at (x, y). gencell places by the lower left of the bounding box.
+# Device centred at (x, y)
 proc layout_place {name kind w l nf x y} {
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf guard 0 \
@@ -58,9 +52,9 @@ proc layout_place {name kind w l nf x y} {
     select clear
 }
 
-# One transistor from x outwards, w its total width over ng fingers, nets those of its
-# contacts from x outwards. The row's rail net goes down to the rail, every other net into
-# the channel. Returns where the next device starts.
+# Transistor from x outwards, its contact nets in that order. Source and drain leave on
+# Metal2, the gate on Metal1 round the far side, because at the kit's contact pitch the
+# three cannot leave side by side on one layer.
 proc layout_transistor {row name kind wtotal l ng nets gate x} {
     upvar #0 layout_row_$row geometry
     set w [expr {$wtotal / double($ng)}]
@@ -104,7 +98,7 @@ proc layout_transistor {row name kind wtotal l ng nets gate x} {
     return [expr {$xg + $::layout(exit)}]
 }
 
-# Pin on Metal2 from the cell's edge into the channel, labelled if its net is a port
+# Edge pin on Metal2
 proc layout_pin {row net x} {
     upvar #0 layout_row_$row geometry
     set y1 $geometry(pin_y)
@@ -148,8 +142,7 @@ proc layout_items {row items x marks {twin 0}} {
     return $x
 }
 
-# Positions of the align marks, the furthest that any row reaches there. The rows may come
-# from several plans, so that pins of stacked cells meet.
+# Align marks over the rows of several cells
 proc layout_marks {rows {marks {}}} {
     set before $marks
     foreach items $rows {
@@ -192,7 +185,7 @@ proc layout_finger_max {items} {
     return $width
 }
 
-# Heights of the rows, the channel and the rails. Returns the lowest track and the top edge.
+# Row, channel and rail heights
 proc layout_frame {nitems pitems tracks} {
     global layout layout_row_n layout_row_p
     set nedge [expr {$layout(rail) + $layout(rail_gap) + $layout(pad)}]
@@ -209,11 +202,10 @@ proc layout_frame {nitems pitems tracks} {
     return [list $bottom $ceiling]
 }
 
-# Metal2 tracks from y0 upwards and the Metal1 stubs that reach them. A track entry lists
-# the nets that share it. {twist a b} takes three tracks, a on the lowest on the left and
-# on the highest on the right, b the other way, with the middle one empty to halve their
-# coupling. So a pair crossing the centre line has the same neighbours on both sides. At
-# the centre a crosses over on Metal1 under b's Metal2.
+# Channel from y0 upwards. A track entry lists the nets that share it. {twist a b} takes
+# three tracks, a low on the left and high on the right, b the other way, the middle one
+# empty. A pair that crosses the centre line sees the same neighbours on both sides that
+# way; two tracks of its own would leave each net with different ones.
 proc layout_channel {y0 tracks} {
     global layout layout_row_n layout_row_p
     set pitch $layout(track_pitch)
@@ -266,8 +258,7 @@ proc layout_channel {y0 tracks} {
         lappend segments [list $net $y [lindex $xs 0] [lindex $xs end]]
     }
 
-    # Stubs of different nets that would touch, and tracks of different nets that would
-    # meet, stop the script here with their places.
+    # SHORTS
     set faults {}
     foreach a $runs {
         foreach b $runs {
@@ -290,7 +281,7 @@ proc layout_channel {y0 tracks} {
     if {$faults ne {}} {error [join [lsort -unique $faults] \n]}
 }
 
-# Rails over their taps from x1 to x2, vss at the bottom edge and vdd at y1 on top
+# Rails and taps
 proc layout_rails {x1 x2 y1 well} {
     set r $::layout(rail)
     layout_box nwell $x1 $well $x2 $y1
@@ -302,10 +293,8 @@ proc layout_rails {x1 x2 y1 well} {
     layout_box nsubdiffcont [expr {$x1 + 0.31}] [expr {$y1 - 0.47}] [expr {$x2 - 0.31}] [expr {$y1 - 0.31}]
 }
 
-# A cell from its plan, the dict of ports, twins, n, p, left, right and tracks. n and p hold
-# the top side's devices, drawn leftwards and mirrored rightwards as their twins; left and
-# right hold devices of neither side, drawn further out. Align marks are shared with the
-# plans in others. The cell and its devices are saved into folder.
+# Cell from its plan: n and p hold the top side's devices, drawn leftwards and mirrored
+# rightwards as their twins, left and right the devices of neither side further out
 proc layout_cell {cell plan others folder} {
     global layout
     cellname create $cell
@@ -348,9 +337,8 @@ proc layout_cell {cell plan others folder} {
 }
 
 # KAZRACE_ARBITER
-# The latch halves meet at the centre line, so that q and qb stay short. Contact nets run
-# from the centre outwards. Each nMOS shares its column with the pMOS above it, so that
-# their stubs never cross.
+# The latch halves meet at the centre line, so that q and qb stay short. Each nMOS shares
+# its column with the pMOS above it, and the track order keeps their stubs apart.
 
 proc kazrace_arbiter_plan {} {
     dict create ports {in_top in_bottom arbiter_clock main q qb vdd vss} twins {
@@ -402,9 +390,7 @@ proc kazrace_arbiter_draw {{folder build/layout}} {
 }
 
 # KAZRACE_SHADOW
-# The sampler repeats the arbiter's main sampler, and its pins meet the arbiter's. The delay
-# and settle chains run inwards, so that each stage's output meets the next stage's gate
-# loop. In the flag and mux rows each column pairs the nMOS and the pMOS that share a gate.
+# The chains run inwards, so that each stage's output meets the next stage's gate loop.
 
 proc kazrace_shadow_plan {} {
     dict create ports {arbiter_clock q qb main shadow flag response done vdd vss} twins {
