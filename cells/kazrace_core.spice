@@ -8,12 +8,4 @@ xinjector_bottom in_bottom inj_bottom0 inj_bottom1 inj_bottom2 inj_bottom3 inj_b
 xarbiter in_top in_bottom arbiter_clock main q qb vdd vss kazrace_arbiter
 xshadow arbiter_clock q qb main shadow flag response done vdd vss kazrace_shadow
 
-* WIRE LOADS, ESTIMATED
-cwit in_top vss 2f
-cwib in_bottom vss 2f
-cwq q vss 1f
-cwqb qb vss 1f
-cwc arbiter_clock vss 1.5f
-cwm main vss 1f
-cws shadow vss 0.5f
 .ends

@@ -1,4 +1,5 @@
-set out [file normalize [file join [pwd] build layout]]
+set root [pwd]
+set out [file join $root build layout]
 file mkdir $out
 cd $out
 drc off
@@ -88,7 +89,7 @@ proc tap_rail {kind x1 x2 y} {
 # the other, and the capacitor node stays short.
 set pitch 1.62
 set columns 16
-set edge [expr {$columns * $pitch + 3.0}]
+set edge [expr {$columns * $pitch + 3.8}]
 set cap_size 0.4
 set row_height 9.3
 set unit_y {vss 0.17 cap 2.33 nmos 3.6 shield 4.265 pmos 4.93 well 4.25 vdd 8.305}
@@ -260,6 +261,12 @@ proc drivers {} {
     for {set bit 0} {$bit < 5} {incr bit} {
         set nf [lindex $fingers $bit]
         set half [expr {$nf * 0.255 + 0.7}]
+
+        # the path end rises on Metal3 between the code lines
+        set reach [expr {$nf * 0.255 + 0.5}]
+        while {abs($x + $half + $reach - $::input_x) < 0.5 || abs($x + 3 * $half + 0.3 + $reach - $::input_x) < 0.5} {
+            set x [expr {$x + 0.1}]
+        }
         lassign [inverter [expr {$x + $half}] $nf] code_in complement
         lassign [inverter [expr {$x + 3 * $half + 0.3}] $nf] link true
         wire metal2 $code_in 0 $code_in $middle 0.2
@@ -278,8 +285,7 @@ proc drivers {} {
 # Drawn into the current cell with its bottom edge at y = 0. The top side's drivers are the bottom
 # side's mirrored, and each code line rises on Metal3 from its driver to the buses of the row that
 # holds its bit. Returns the height.
-set input_x 1.0
-set strap_x {vdd 28.0 vss 28.6}
+set strap_x {vdd 28.8 vss 29.4}
 
 proc strap {net x y_low y_high rails} {
     wire metal3 $x $y_low $x $y_high 0.2
@@ -355,6 +361,118 @@ proc pair_cell {} {
     label_on vss metal3 [dict get $strap_x vss] 1.0
 }
 
+# CORE
+# The arbiter sits on the injector rows and the shadow on the arbiter, their pins facing. Each path
+# end rises on Metal3 straight under its arbiter input, so that both are the same length.
+proc pins {cell} {
+    set found {}
+    set scale 0.01
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^magscale 1 2} $line]} { set scale 0.005 }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line - layer x1 y1 x2 y2 name]} {
+            lappend found [list $name $layer [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $file
+    return $found
+}
+
+proc pin_x {cell name} {
+    foreach pin [pins $cell] {
+        lassign $pin label layer x1
+        if {$label eq $name} { return [expr {$x1 + 0.1}] }
+    }
+    error "$cell has no pin $name"
+}
+
+proc bounds {cell} {
+    load $cell
+    select top cell
+    set box [select bbox]
+    select clear
+    return $box
+}
+
+proc core_cell {} {
+    global input_x driver_pins driver_y unit_y row_height edge
+    lassign [bounds kazrace_arbiter] - - - arbiter_height
+    lassign [bounds kazrace_shadow] shadow_left - shadow_right shadow_height
+    load kazrace_core
+    set arbiter_y [injector_pair]
+    set shadow_y [expr {$arbiter_y + $arbiter_height + 0.4}]
+    set top [expr {$shadow_y + $shadow_height}]
+    place kazrace_arbiter 0 $arbiter_y
+    place kazrace_shadow 0 $shadow_y
+
+    # path ends
+    foreach {side sign} {top -1 bottom 1} {
+        set x [expr {$sign * $input_x}]
+        wire metal3 $x 0 $x [expr {$arbiter_y + 0.25}] 0.2
+        via 2 $x [expr {$arbiter_y + 0.25}] v v
+        label_on in_$side metal3 $x 0.3
+    }
+
+    # arbiter to shadow, each pin straight up
+    foreach pin [pins kazrace_arbiter] {
+        lassign $pin name layer x1 y1 x2 y2
+        if {$layer eq "metal2" && $y1 > 0} {
+            rect metal2 $x1 [expr {$arbiter_y + $y1}] $x2 [expr {$shadow_y + 0.5}]
+        }
+    }
+
+    # code inputs at the bottom edge, outputs at the top edge
+    foreach {side sign} {top -1 bottom 1} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set x [expr {$sign * [dict get $driver_pins code$bit]}]
+            wire metal2 $x 0 $x 0.3 0.2
+            label_on inj_$side$bit metal2 $x 0.15
+        }
+    }
+    foreach pin [pins kazrace_shadow] {
+        lassign $pin name layer x1 y1 x2 y2
+        if {$name in {response flag done}} {
+            rect metal2 $x1 [expr {$shadow_y + $y1}] $x2 [expr {$shadow_y + $y2}]
+            label_on $name metal2 [expr {($x1 + $x2) / 2.0}] [expr {$shadow_y + $y2 - 0.15}]
+        }
+    }
+
+    # supply straps at both ends, every rail led out to them
+    set left [expr {min(-$edge, $shadow_left) - 1.5}]
+    set right [expr {max($edge, $shadow_right) + 1.5}]
+    set rails {}
+    set row_a [expr {[dict get $driver_y top] + 0.45}]
+    foreach {base cell_y} [list 0 $driver_y $row_a $unit_y [expr {$row_a + $row_height}] $unit_y] {
+        foreach net {vss vdd} {
+            lappend rails $net [expr {$base + [dict get $cell_y $net]}] -$edge $edge
+        }
+    }
+    foreach {cell base height} [list kazrace_arbiter $arbiter_y $arbiter_height kazrace_shadow $shadow_y $shadow_height] {
+        lassign [bounds $cell] cell_left - cell_right
+        lappend rails vss [expr {$base + 0.3}] $cell_left $cell_right
+        lappend rails vdd [expr {$base + $height - 0.3}] $cell_left $cell_right
+    }
+    load kazrace_core
+    foreach {net x} [list vss [expr {$left + 0.3}] vdd [expr {$left + 0.9}] vdd [expr {$right - 0.9}] vss [expr {$right - 0.3}]] {
+        set ys {}
+        foreach {rail y from to} $rails {
+            if {$rail ne $net} continue
+            set outer [expr {$x < 0 ? $x - 0.3 : $x + 0.3}]
+            set inner [expr {$x < 0 ? $from + 0.3 : $to - 0.3}]
+            rect metal1 $outer [expr {$y - 0.15}] $inner [expr {$y + 0.15}]
+            lappend ys $y
+        }
+        strap $net $x 0 $top $ys
+        label_on $net metal3 $x [expr {$top - 0.5}]
+    }
+}
+
+# BUILD
+source [file join $root layout arbiter_shadow.tcl]
+kazrace_arbiter_draw $out
+kazrace_shadow_draw $out
+set input_x [pin_x kazrace_arbiter in_bottom]
+
 load kazrace_injector_drivers
 drivers
 save kazrace_injector_drivers
@@ -367,6 +485,8 @@ load kazrace_injector_pair
 pair_cell
 save kazrace_injector_pair
 
-
+core_cell
+save kazrace_core
 writeall force
+gds write kazrace_core
 quit -noprompt
