@@ -1,18 +1,19 @@
 .subckt kazrace_injector node code0 code1 code2 code3 code4 vdd vss
 
 * CODE DRIVERS
-* Both switch gates are driven locally, and each driver is scaled with its bit's unit count.
-* A minimum complement inverter on the 16 units of bit 4 let its line follow the node edge
-* through the switch gates, which made those units look smaller and cut the step at +15 to +16
-* to 2.0 ps at ff, 1.08 V, 85 C.
-xcn0 code0_b code0 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xcp0 code0_b code0 vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-xtn0 code0_t code0_b vss vss sg13_lv_nmos w=1.2u l=0.13u
-xtp0 code0_t code0_b vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-xcn1 code1_b code1 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xcp1 code1_b code1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-xtn1 code1_t code1_b vss vss sg13_lv_nmos w=1.2u l=0.13u
-xtp1 code1_t code1_b vdd vdd sg13_lv_pmos w=1.8u l=0.13u
+* Both switch gates are driven locally, by inverters scaled with the bit's unit count. A switch
+* gate line that follows the node edge makes its units look smaller, so every line must be held
+* equally hard per unit: a minimum complement inverter on all 16 units of bit 4 cut the step at
+* +15 to +16 to 2.0 ps at ff, 1.08 V, 85 C, and equal drivers on bits 0 to 2 cut the step at
+* +7 to +8 to 0.4 ps at ss, 1.08 V, 85 C.
+xcn0 code0_b code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcp0 code0_b code0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xtn0 code0_t code0_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xtp0 code0_t code0_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xcn1 code1_b code1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xcp1 code1_b code1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+xtn1 code1_t code1_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xtp1 code1_t code1_b vdd vdd sg13_lv_pmos w=0.9u l=0.13u
 xcn2 code2_b code2 vss vss sg13_lv_nmos w=1.2u l=0.13u
 xcp2 code2_b code2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u
 xtn2 code2_t code2_b vss vss sg13_lv_nmos w=1.2u l=0.13u

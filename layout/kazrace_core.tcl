@@ -89,7 +89,7 @@ proc tap_rail {kind x1 x2 y} {
 # the other, and the capacitor node stays short.
 set pitch 1.62
 set columns 16
-set edge [expr {$columns * $pitch + 3.8}]
+set edge [expr {$columns * $pitch + 4.8}]
 set cap_size 0.4
 set row_height 9.3
 set unit_y {vss 0.17 cap 2.33 nmos 3.6 shield 4.265 pmos 4.93 well 4.25 vdd 8.305}
@@ -203,72 +203,82 @@ proc unit_row {} {
 
 # CODE DRIVERS
 # One side's drivers, from the centre outward: for each bit an inverter to the complement and one
-# back to the true code, of 1.2 um nMOS and 1.8 um pMOS fingers. Inputs enter at the bottom edge,
-# outputs leave at the top edge, all on Metal2.
-set fingers {1 1 1 2 4}
+# back to the true code, scaled with the bit. Inputs enter at the bottom edge, outputs leave at the
+# top edge, all on Metal2. A single-finger device has its drain on the output side.
+set driver_sizes {{0.3 0.45 1} {0.6 0.9 1} {1.2 1.8 1} {1.2 1.8 2} {1.2 1.8 4}}
 set driver_y {vss 0.17 nmos 1.47 pmos 4.0 well 2.6 vdd 5.6 top 6.15 middle 2.585}
 
-proc inverter {x nf} {
+proc inverter {x n_width p_width nf} {
     global driver_y
     dict with driver_y {}
-    place [device sg13_lv_nmos 1.2 0.13 $nf] $x $nmos
-    place [device sg13_lv_pmos 1.8 0.13 $nf] $x $pmos
+    place [device sg13_lv_nmos $n_width 0.13 $nf] $x $nmos
+    place [device sg13_lv_pmos $p_width 0.13 $nf] $x $pmos
     set first [expr {$x + [contact_x $nf 0]}]
     set last [expr {$x + [contact_x $nf $nf]}]
     set gate_first [expr {$x + [gate_x $nf 0]}]
     set gate_last [expr {$x + [gate_x $nf [expr {$nf - 1}]]}]
     set input [expr {$first - 0.5}]
     set output [expr {$last + 0.5}]
+    set n_pad [expr {$n_width / 2.0 + 0.14}]
+    set p_pad [expr {$p_width / 2.0 + 0.14}]
 
     # gate contacts joined, the unused rows wide enough on their own
     set reach [expr {$nf == 1 ? 0.3 : 0.13}]
-    foreach {y_low y_high} [list [expr {$nmos + 0.74}] [expr {$nmos + 0.9}] [expr {$nmos - 0.9}] [expr {$nmos - 0.74}] \
-                                [expr {$pmos - 1.2}] [expr {$pmos - 1.04}] [expr {$pmos + 1.04}] [expr {$pmos + 1.2}]] {
+    foreach {y_low y_high} [list [expr {$nmos + $n_pad}] [expr {$nmos + $n_pad + 0.16}] \
+                                [expr {$nmos - $n_pad - 0.16}] [expr {$nmos - $n_pad}] \
+                                [expr {$pmos - $p_pad - 0.16}] [expr {$pmos - $p_pad}] \
+                                [expr {$pmos + $p_pad}] [expr {$pmos + $p_pad + 0.16}]] {
         rect metal1 [expr {$gate_first - $reach}] $y_low [expr {$gate_last + $reach}] $y_high
     }
-    rect metal1 [expr {$input - 0.105}] [expr {$nmos + 0.74}] [expr {$gate_first + 0.08}] [expr {$pmos - 1.04}]
+    rect metal1 [expr {$input - 0.105}] [expr {$nmos + $n_pad}] [expr {$gate_first + 0.08}] [expr {$pmos - $p_pad}]
 
     # sources to the rails and drains to the output, on Metal2
-    for {set i 0} {$i <= $nf} {incr i} {
-        set cx [expr {$x + [contact_x $nf $i]}]
-        if {$i % 2} {
-            via 1 $cx [expr {$nmos - 0.385}] v v
-            via 1 $cx $vss v v
-            wire metal2 $cx $vss $cx [expr {$nmos - 0.385}] 0.2
-            via 1 $cx [expr {$pmos + 0.685}] v v
-            via 1 $cx $vdd v v
-            wire metal2 $cx [expr {$pmos + 0.685}] $cx $vdd 0.2
-        } else {
-            via 1 $cx [expr {$nmos + 0.385}] v h
-            via 1 $cx [expr {$pmos - 0.685}] v h
+    foreach {device centre width rail away} [list n $nmos $n_width $vss -1 p $pmos $p_width $vdd 1] {
+        set inset [expr {$width / 2.0 - 0.215}]
+        set direction [expr {$width < 0.5 ? "h" : "v"}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set cx [expr {$x + [contact_x $nf $i]}]
+            if {$width < 0.5} {
+                set side [expr {$i ? 1 : -1}]
+                rect metal1 $cx [expr {$centre - 0.105}] [expr {$cx + $side * 0.4}] [expr {$centre + 0.105}]
+            }
+            if {($i + $nf) % 2} {
+                set y [expr {$nf == 1 ? $centre : $centre + $away * $inset}]
+                via 1 $cx $y $direction v
+                via 1 $cx $rail v v
+                wire metal2 $cx $y $cx $rail 0.2
+            } else {
+                set y [expr {$nf == 1 ? $centre : $centre - $away * $inset}]
+                via 1 $cx $y $direction h
+                wire metal2 $cx $y $output $y 0.2
+                set drain_$device $y
+            }
         }
     }
-    wire metal2 $first [expr {$nmos + 0.385}] $output [expr {$nmos + 0.385}] 0.2
-    wire metal2 $first [expr {$pmos - 0.685}] $output [expr {$pmos - 0.685}] 0.2
-    wire metal2 $output [expr {$nmos + 0.285}] $output $top 0.2
+    wire metal2 $output [expr {$drain_n - 0.1}] $output $top 0.2
     via 1 $input $middle v h
     return [list $input $output]
 }
 
 proc drivers {} {
-    global driver_y fingers edge driver_pins
+    global driver_y driver_sizes edge driver_pins
     dict with driver_y {}
     tap_rail vss 0 $edge $vss
     tap_rail vdd 0 $edge $vdd
     rect nwell 0 $well $edge $vdd
 
     set x 0.3
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set nf [lindex $fingers $bit]
+    foreach size $driver_sizes bit {0 1 2 3 4} {
+        lassign $size n_width p_width nf
         set half [expr {$nf * 0.255 + 0.7}]
 
-        # the path end rises on Metal3 between the code lines
+        # the path end rises on Metal3 between the code lines, clear of them
         set reach [expr {$nf * 0.255 + 0.5}]
-        while {abs($x + $half + $reach - $::input_x) < 0.5 || abs($x + 3 * $half + 0.3 + $reach - $::input_x) < 0.5} {
+        while {abs($x + $half + $reach - $::input_x) < 2 || abs($x + 3 * $half + 0.3 + $reach - $::input_x) < 2} {
             set x [expr {$x + 0.1}]
         }
-        lassign [inverter [expr {$x + $half}] $nf] code_in complement
-        lassign [inverter [expr {$x + 3 * $half + 0.3}] $nf] link true
+        lassign [inverter [expr {$x + $half}] $n_width $p_width $nf] code_in complement
+        lassign [inverter [expr {$x + 3 * $half + 0.3}] $n_width $p_width $nf] link true
         wire metal2 $code_in 0 $code_in $middle 0.2
         wire metal2 $complement $middle $link $middle 0.2
         foreach {name x_pin y_pin} [list code$bit $code_in 0.1 code${bit}_b $complement [expr {$top - 0.1}] code${bit}_t $true [expr {$top - 0.1}]] {
@@ -285,7 +295,7 @@ proc drivers {} {
 # Drawn into the current cell with its bottom edge at y = 0. The top side's drivers are the bottom
 # side's mirrored, and each code line rises on Metal3 from its driver to the buses of the row that
 # holds its bit. Returns the height.
-set strap_x {vdd 28.8 vss 29.4}
+set strap_x [list vdd [expr {$edge - 0.9}] vss [expr {$edge - 0.3}]]
 
 proc strap {net x y_low y_high rails} {
     wire metal3 $x $y_low $x $y_high 0.2
