@@ -11,7 +11,7 @@ PYTHON ?= python3
 
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: macro test unit signoff bench clean
+.PHONY: macro test unit signoff bench layout figure clean
 
 # MAIN JOB
 macro:
@@ -23,12 +23,22 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests/cases -t . -v
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# CORE LAYOUT
+# Magic reports a failed script only by what it leaves unwritten.
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/kazrace_core.tcl < /dev/null
+	@test -f build/layout/kazrace_core.mag && test -f build/layout/kazrace_core.gds || { echo "layout script failed"; exit 1; }
+
+figure: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 # ONE BENCH AT ONE CORNER
 bench:

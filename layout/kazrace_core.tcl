@@ -84,13 +84,17 @@ proc tap_rail {kind x1 x2 y} {
 # Rows are the same cell twice. In the lower row the top side holds the even columns and bits 0 to
 # 3, in the upper row the bottom side does, and the other side's bit 4 fills the odd columns, so that
 # every bit of each side is centred on x = 0 and the two rows swap sides. Every unit is drawn alike,
-# those left of the centre mirrored, with its switch gate line led outward between two capacitors.
+# not mirrored, so that each capacitor node has the same neighbours. The switch gate line is led
+# down between two capacitors.
 # The node buses run over the switch rows with a vss line between them, so that no race node faces
 # the other, and the capacitor node stays short.
 set pitch 1.62
 set columns 16
 set edge [expr {$columns * $pitch + 4.8}]
-set cap_size 0.4
+set cap_size 0.25
+# the generator's contacts for a gate under 0.3 um: gate contacts from 0.29 um off centre, source
+# and drain contacts reaching 0.475 um out
+set cap_geometry {pad 0.29 outer 0.475}
 set row_height 9.3
 set unit_y {vss 0.17 cap 2.33 nmos 3.6 shield 4.265 pmos 4.93 well 4.25 vdd 8.305}
 
@@ -119,12 +123,13 @@ proc node_bus {owner} {
 }
 
 proc unit_row {} {
-    global pitch columns edge cap_size unit_y driver_pins
+    global pitch columns edge cap_size cap_geometry unit_y driver_pins
     dict with unit_y {}
     set nmos_cell [device sg13_lv_nmos 0.3 0.13]
     set pmos_cell [device sg13_lv_pmos 0.3 0.13]
     set cap_cell [device sg13_lv_nmos $cap_size $cap_size]
-    set cap_pad [expr {$cap_size / 2.0 + 0.14}]
+    set cap_pad [dict get $cap_geometry pad]
+    set cap_outer [dict get $cap_geometry outer]
     set cap_top [expr {$cap + $cap_pad}]
 
     tap_rail vss -$edge $edge $vss
@@ -133,7 +138,6 @@ proc unit_row {} {
 
     for {set column -$columns} {$column <= $columns} {incr column} {
         set x [expr {$column * $pitch}]
-        set m [expr {$column < 0 ? -1 : 1}]
         set bit [unit_bit $column]
         place $nmos_cell $x $nmos
         place $pmos_cell $x $pmos
@@ -141,9 +145,9 @@ proc unit_row {} {
 
         # capacitor source and drain to vss, unused gate contact made large enough
         foreach side {-1 1} {
-            rect metal1 [expr {$x + $side * 0.36}] [expr {$cap + 0.13}] [expr {$x + $side * 0.52}] $vss
+            rect metal1 [expr {$x + $side * ($cap_outer - 0.16)}] [expr {$cap + 0.08}] [expr {$x + $side * $cap_outer}] $vss
         }
-        rect metal1 [expr {$x - 0.18}] [expr {$cap - $cap_pad - 0.25}] [expr {$x + 0.18}] [expr {$cap - $cap_pad}]
+        rect metal1 [expr {$x - 0.13}] [expr {$cap - $cap_pad - 0.35}] [expr {$x + 0.13}] [expr {$cap - $cap_pad}]
 
         # unused gate contacts between the switches
         rect metal1 [expr {$x - 0.16}] [expr {$nmos + 0.29}] [expr {$x + 0.16}] [expr {$nmos + 0.575}]
@@ -152,9 +156,9 @@ proc unit_row {} {
         if {$bit eq "dummy"} {
             # every terminal on its own rail, tied on the outer side
             rect metal1 [expr {$x - 0.385}] [expr {$nmos - 0.08}] [expr {$x + 0.385}] [expr {$nmos + 0.575}]
-            rect metal1 [expr {$x + $m * 0.34}] [expr {$cap + 0.13}] [expr {$x + $m * 0.5}] [expr {$nmos + 0.08}]
-            rect metal1 [expr {$x - $m * 0.18}] $cap_top [expr {$x + $m * 0.5}] [expr {$cap_top + 0.16}]
-            rect metal1 [expr {$x - $m * 0.13}] [expr {$nmos - 0.45}] [expr {$x + $m * 0.5}] [expr {$nmos - 0.29}]
+            rect metal1 [expr {$x + $cap_outer - 0.16}] [expr {$cap + 0.08}] [expr {$x + 0.5}] [expr {$nmos + 0.08}]
+            rect metal1 [expr {$x - 0.13}] $cap_top [expr {$x + 0.5}] [expr {$cap_top + 0.16}]
+            rect metal1 [expr {$x - 0.13}] [expr {$nmos - 0.45}] [expr {$x + 0.5}] [expr {$nmos - 0.29}]
             rect metal1 [expr {$x - 0.5}] [expr {$pmos - 0.08}] [expr {$x - 0.34}] $vdd
             rect metal1 [expr {$x + 0.34}] [expr {$pmos - 0.08}] [expr {$x + 0.5}] $vdd
             wire metal1 $x [expr {$pmos + 0.29}] $x $vdd
@@ -163,18 +167,18 @@ proc unit_row {} {
         lassign $bit owner number
 
         # capacitor node from the capacitor gate up both switch sources
-        rect metal1 [expr {$x - $m * 0.5}] $cap_top [expr {$x - $m * 0.34}] [expr {$pmos + 0.08}]
-        rect metal1 [expr {$x - $m * 0.5}] $cap_top [expr {$x + $m * 0.18}] [expr {$cap_top + 0.16}]
+        rect metal1 [expr {$x - 0.5}] $cap_top [expr {$x - 0.34}] [expr {$pmos + 0.08}]
+        rect metal1 [expr {$x - 0.5}] $cap_top [expr {$x + 0.13}] [expr {$cap_top + 0.16}]
 
         # node between the switch drains, onto its bus over one of them
-        rect metal1 [expr {$x + $m * 0.34}] [expr {$nmos - 0.08}] [expr {$x + $m * 0.5}] [expr {$pmos + 0.08}]
-        via 1 [expr {$x + $m * 0.255}] [node_bus $owner] h h
+        rect metal1 [expr {$x + 0.34}] [expr {$nmos - 0.08}] [expr {$x + 0.5}] [expr {$pmos + 0.08}]
+        via 1 [expr {$x + 0.255}] [node_bus $owner] h h
 
-        # switch gates onto their code buses, the nMOS one led outward below the switch
+        # switch gates onto their code buses, the nMOS one led aside below the switch
         set low [code_bus true $owner $number]
         set high [code_bus complement $owner $number]
-        set out [expr {$x + $m * $pitch / 2.0}]
-        rect metal1 [expr {$x - $m * 0.13}] [expr {$nmos - 0.45}] [expr {$out + $m * 0.105}] [expr {$nmos - 0.29}]
+        set out [expr {$x + $pitch / 2.0}]
+        rect metal1 [expr {$x - 0.13}] [expr {$nmos - 0.45}] [expr {$out + 0.105}] [expr {$nmos - 0.29}]
         wire metal1 $out [expr {$low - 0.145}] $out [expr {$nmos - 0.29}] 0.21
         via 1 $out $low
         wire metal1 $x [expr {$pmos + 0.29}] $x [expr {$high + 0.145}] 0.26
@@ -203,10 +207,10 @@ proc unit_row {} {
 
 # CODE DRIVERS
 # One side's drivers, from the centre outward: for each bit an inverter to the complement and one
-# back to the true code, scaled with the bit. Inputs enter at the bottom edge, outputs leave at the
-# top edge, all on Metal2. A single-finger device has its drain on the output side.
-set driver_sizes {{0.3 0.45 1} {0.6 0.9 1} {1.2 1.8 1} {1.2 1.8 2} {1.2 1.8 4}}
-set driver_y {vss 0.17 nmos 1.47 pmos 4.0 well 2.6 vdd 5.6 top 6.15 middle 2.585}
+# back to the true code. Inputs enter at the bottom edge, outputs leave at the top edge, all on
+# Metal2. A single-finger device has its drain on the output side.
+set driver_sizes {{2.4 3.6 1} {2.4 3.6 1} {2.4 3.6 1} {2.4 3.6 2} {2.4 3.6 2}}
+set driver_y {vss 0.17 nmos 2.07 pmos 6.0 well 3.75 vdd 8.49 top 9.04 middle 3.735}
 
 proc inverter {x n_width p_width nf} {
     global driver_y
