@@ -96,11 +96,12 @@ def measure(waves, vdd, responses):
         codes = [waves[pin].level(launch, vdd) for pin in CODE_PINS]
         if None in codes:
             raise MeasureError(f"response {number}: a code pin is not at a full level at launch")
-        if not any(codes):
+        step = sum(codes[5 + bit] << bit for bit in range(5)) - sum(codes[bit] << bit for bit in range(5))
+        if not step:
             code_zero_skews.append(skew)
         low = min(rail.value[index] for index, when in enumerate(rail.time) if launch <= when <= finished)
         droop = max(droop, rail.at(launch) - low)
-        print(f"response {number}: skew {skew * 1e12:+.2f} ps, main {main_bit}, shadow {shadow_bit}, "
+        print(f"response {number}: step {step:+d}, skew {skew * 1e12:+.2f} ps, main {main_bit}, shadow {shadow_bit}, "
               f"response {bit}, flag {flag_bit}, valid {valid_bit}, time {(settle - start) * 1e9:.2f} ns"
               + ("  WRONG: " + ", ".join(reasons) if bad else ""), file=sys.stderr)
 
