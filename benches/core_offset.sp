@@ -60,7 +60,7 @@ while races lt 40
   end
   alterparam launch_ps = $&probe
   reset
-  tran 1p 4n 0 10p
+  tran 1p 8n 0 10p
   let last = length(v(vgated)) - 1
   let level = v(xcore.main)[last] / v(vgated)[last]
   let finished = v(done)[last] / v(vgated)[last]

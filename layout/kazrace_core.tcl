@@ -90,7 +90,7 @@ proc tap_rail {kind x1 x2 y} {
 # the other, and the capacitor node stays short.
 set pitch 1.62
 set columns 16
-set edge [expr {$columns * $pitch + 4.8}]
+set edge [expr {$columns * $pitch + 6.8}]
 set cap_size 0.25
 # the generator's contacts for a gate under 0.3 um: gate contacts from 0.29 um off centre, source
 # and drain contacts reaching 0.475 um out
@@ -278,7 +278,7 @@ proc drivers {} {
 
         # the path end rises on Metal3 between the code lines, clear of them
         set reach [expr {$nf * 0.255 + 0.5}]
-        while {abs($x + $half + $reach - $::input_x) < 2 || abs($x + 3 * $half + 0.3 + $reach - $::input_x) < 2} {
+        while {abs($x + $half + $reach - $::input_x) < 4 || abs($x + 3 * $half + 0.3 + $reach - $::input_x) < 4} {
             set x [expr {$x + 0.1}]
         }
         lassign [inverter [expr {$x + $half}] $n_width $p_width $nf] code_in complement
