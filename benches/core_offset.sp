@@ -1,29 +1,27 @@
-core_offset: drawn core on the gated rail, launch skew bisected to the main decision's flip
+core_offset: drawn core alone, input skew bisected to the main decision's flip
 .include cells/kazrace_core.spice
 
 .param launch_ps=0
 .param race=0.4n
 
-* SUPPLY AND HEADER
+* SUPPLY
 vdd vdd 0 {vdd}
-vsleep sleep_host 0 0
-rsleep sleep_host sleep 200
-vclk clk_host 0 pwl(0 0 50p 0 120p {vdd} {race-70p} {vdd} {race} 0)
-rclk clk_host clk 200
-xpower clk sleep response_gated flag_gated valid_gated done ready response flag valid vdd vgated 0 kazrace_power
 
-* LAUNCH
-* The top edge leaves at race and the bottom one launch_ps later, through two chain-end stages.
+* PATH ENDS
+* Each input is driven through 2 kohm, about the output resistance of the chain-end inverter
+* at tt, so that a wire added to one input shows as the delay it adds in the macro. The top
+* edge leaves at race and the bottom one launch_ps later.
 vtop top_source 0 pwl(0 0 {race} 0 {race+60p} {vdd})
 vbottom bottom_source 0 pwl(0 0 {race+launch_ps*1p} 0 {race+launch_ps*1p+60p} {vdd})
-rtop top_source launch_top 200
-rbottom bottom_source launch_bottom 200
-xstage14 launch_top launch_bottom 0 top15 bottom15 vgated 0 kazrace_stage
-xstage15 top15 bottom15 0 in_top in_bottom vgated 0 kazrace_stage
+rtop top_source in_top 2k
+rbottom bottom_source in_bottom 2k
 
 * CORE
-xcore in_top in_bottom 0 0 0 0 0 0 0 0 0 0 response_core flag_core done vgated 0 kazrace_core
-xcontrol clk ready response_core flag_core done launch response_gated flag_gated valid_gated vgated 0 kazrace_control
+* The outputs carry the input capacitance of the output register and the done buffer.
+xcore in_top in_bottom 0 0 0 0 0 0 0 0 0 0 response_core flag_core done vdd 0 kazrace_core
+cresponse response_core 0 1f
+cflag flag_core 0 1f
+cdone done 0 1.5f
 
 .option method=gear reltol=1e-4
 
@@ -32,7 +30,7 @@ xcontrol clk ready response_core flag_core done launch response_gated flag_gated
 .ic v(xcore.xarbiter.hold_top)=0 v(xcore.xarbiter.hold_bottom)={vdd}
 .ic v(xcore.xshadow.hold_top)=0 v(xcore.xshadow.hold_bottom)={vdd}
 
-.save v(vgated) v(xcore.main) v(done)
+.save v(vdd) v(xcore.main) v(done)
 
 .control
 setplot const
@@ -60,10 +58,10 @@ while races lt 40
   end
   alterparam launch_ps = $&probe
   reset
-  tran 1p 8n 0 10p
-  let last = length(v(vgated)) - 1
-  let level = v(xcore.main)[last] / v(vgated)[last]
-  let finished = v(done)[last] / v(vgated)[last]
+  tran 1p 5n 0 10p
+  let last = length(v(vdd)) - 1
+  let level = v(xcore.main)[last] / v(vdd)[last]
+  let finished = v(done)[last] / v(vdd)[last]
   if finished lt 0.9
     let broken = 1
   end

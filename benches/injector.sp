@@ -1,8 +1,8 @@
 injector: core on the gated rail, signed codes -31 to +31, one race each
 .include cells/kazrace_core.spice
 
-.param race=0.3n
-.param period=1.3n
+.param race=1.2n
+.param period=2.6n
 
 * SUPPLY AND HEADER
 vdd vdd 0 {vdd}
@@ -14,11 +14,11 @@ xpower clk sleep response_gated flag_gated valid_gated done ready response flag 
 
 * LAUNCH
 * Both edges leave together once a period. The bench has no racing chain beside the core:
-* it would triple the run time, and a droop common to both path ends cancels from the
-* steps. The first race follows the operating point, where the capacitor nodes of open
-* units sit at a level that no later race sees, so it is a warm-up.
-vtop top_source 0 pulse(0 {vdd} {race} 60p 60p 0.5n {period})
-vbottom bottom_source 0 pulse(0 {vdd} {race} 60p 60p 0.5n {period})
+* it would triple the run time, and the droop bench outside CI measures what the chain moves.
+* The first race follows the operating point, where the capacitor nodes of open units sit at
+* a level that no later race sees, so it is a warm-up.
+vtop top_source 0 pulse(0 {vdd} {race} 60p 60p 0.8n {period})
+vbottom bottom_source 0 pulse(0 {vdd} {race} 60p 60p 0.8n {period})
 rtop top_source launch_top 200
 rbottom bottom_source launch_bottom 200
 
@@ -28,7 +28,8 @@ xstage15 top15 bottom15 0 in_top in_bottom vgated 0 kazrace_stage
 
 * CODES
 * A positive step switches step units onto the bottom path end, a negative one onto the top.
-* Codes change while both path ends are low, 0.3 ns before each launch.
+* Codes change 1.2 ns before each launch, once the slow path ends of the drawn core have
+* fallen, so that every open unit has settled at ground before its race.
 acodes [d_inj_top0 d_inj_top1 d_inj_top2 d_inj_top3 d_inj_top4 d_inj_bottom0 d_inj_bottom1 d_inj_bottom2 d_inj_bottom3 d_inj_bottom4] code_vectors
 .model code_vectors d_source(input_file = "$ROOT/benches/injector.vectors")
 adrive [d_inj_top0 d_inj_top1 d_inj_top2 d_inj_top3 d_inj_top4 d_inj_bottom0 d_inj_bottom1 d_inj_bottom2 d_inj_bottom3 d_inj_bottom4] [inj_top0_host inj_top1_host inj_top2_host inj_top3_host inj_top4_host inj_bottom0_host inj_bottom1_host inj_bottom2_host inj_bottom3_host inj_bottom4_host] code_driver

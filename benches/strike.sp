@@ -93,7 +93,7 @@ foreach skew 20 -20
   alterparam skew_ps = $skew
   alterparam strike_on = 0
   reset
-  tran 1p 2.0n 0 2p
+  tran 1p 3.0n 0 2p
   let rail = v(vgated)[length(v(vgated)) - 1]
   let half = rail / 2
   let split = 0.9 * rail

@@ -39,8 +39,26 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: time goes backwards")
     waves = {}
     for name, column in zip(header[1:], columns[1:]):
-        waves[name.lower()] = Wave(time, column, name)
+        wave = Wave(time, column, name)
+        waves[name.lower()] = wave
+        schematic = schematic_name(name.lower())
+        if schematic != name.lower():
+            waves.setdefault(schematic, wave)
     return waves
+
+
+# INNER NETS OF THE DRAWN CORE
+# The extracted core is flat, so a probe of v(xcore.xshadow.shadow_clock) comes back as
+# v(xcore.xshadow_shadow_clock). Such a column is also filed under its schematic name.
+CORE_INSTANCES = ("xinjector_top", "xinjector_bottom", "xarbiter", "xshadow")
+
+
+def schematic_name(name):
+    for instance in CORE_INSTANCES:
+        marker = f"xcore.{instance}_"
+        if marker in name:
+            return name.replace(marker, f"xcore.{instance}.", 1)
+    return name
 
 
 class Wave:

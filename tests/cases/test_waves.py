@@ -76,6 +76,18 @@ class Files(unittest.TestCase):
             waves = read_wrdata(path)
             self.assertEqual(waves["v(b)"].value, [1.2, 0])
 
+    def test_extracted_core_nets_keep_their_schematic_names(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "w.txt")
+            write_wrdata(path, {"v(xcore.xshadow_shadow_clock)": Wave([0, 1e-9], [0, 1.2]),
+                                "v(xdut.xcore.xinjector_top_cap0)": Wave([0, 1e-9], [0.3, 0.3]),
+                                "v(xcore.q)": Wave([0, 1e-9], [1.2, 0])})
+            waves = read_wrdata(path)
+        self.assertEqual(waves["v(xcore.xshadow.shadow_clock)"].value, [0, 1.2])
+        self.assertEqual(waves["v(xdut.xcore.xinjector_top.cap0)"].value, [0.3, 0.3])
+        self.assertNotIn("v(xcore.xshadow.shadow.clock)", waves)
+        self.assertEqual(waves["v(xcore.q)"].value, [1.2, 0])
+
     def test_missing_file_fails(self):
         with self.assertRaises(MeasureError):
             read_wrdata("/nonexistent/wave.txt")

@@ -154,3 +154,42 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - A racing chain beside the core in the 63-code injector bench took 15 minutes at slow and, at a race
   every 1.3 ns, held the rail 23 mV low at tt (fifteen times the macro's duty) and gave a negative first
   step at slow. The steps are therefore recorded at the worst crossings by the droop bench outside CI.
+
+## Core benches stopped at ss, 1.32 V, -40 C
+- Seen: the arbiter and injector benches stopped with "Transient op failed, timestep too small" at
+  ss, 1.32 V, -40 C. Initial states on the samplers' hold latches alone still gave NaN at every node.
+- Cause: the capacitor nodes of open injector units float behind their switches, held only by
+  leakage. With the units removed the operating point converged.
+- Fix: the always-on latches of kazrace_power start in their state after a release from sleep, and
+  the six core benches carry `.option rshunt=1e12` (at most 1.3 pA a node). Figures moved by less
+  than 0.5%, and the runs at slow became about 2.8 times faster.
+
+## A strike of 100 fC left the latch standing
+- Seen: at the fast corner qb fell to 0.14 V under a 100 fC strike and recovered.
+- Cause: the feedback pMOS of the NAND latch is strongest there.
+- Fix: the strike carries 200 fC (150 fC also flipped it).
+
+## Strike timed from main's output
+- Seen: strike_errors 1 at slow. For the +20 ps race main reached its full level 43 ps after the
+  shadow clock, so a strike timed after main settled came too late.
+- Cause: main comes out through the hold latch and an output inverter, about 300 ps after the
+  arbiter clock at tt and 530 ps at slow, while the main sampler itself has decided long before.
+- Fix: the strike is timed 3 ps after the main sampler's sense nodes have split, and the
+  measurement requires main to end at the sampler's decision.
+
+## Response pin behind valid
+- Seen: in the wake bench the response pin was at mid-rail when valid rose, 67 ps behind at tt and
+  88 ps at slow. Widening the response and flag isolation gates alone left it 20 ps behind at slow.
+- Cause: the response and valid flip-flops are clocked by the same done, and the valid path was
+  widened earlier for the wake time.
+- Fix: wider response and flag isolation gates, and a valid flip-flop clocked by done through four
+  long-channel inverters. Sleep leakage at fast went from 11.2 to 13.1 nA.
+
+## Layout wiring on the latch nodes
+- Seen: the first cut of the arbiter and shadow layouts put 26 fF of wiring on q and qb and 20 fF
+  on each path end, against the 1 and 2 fF that the schematic estimated. The arbiter bench with
+  those loads gave a latch time constant of 140 ps at slow, against the 100 ps budget.
+- Cause: one nMOS row and one pMOS row with a routing channel between them, so q and qb ran across
+  the whole cell.
+- Fix: the NAND latch, the main sampler's input pair and the completion gates drawn as one cluster
+  at the centre line, q and qb on short Metal1 (2.6 fF each), path ends 3.1 fF.
