@@ -1,7 +1,7 @@
 # SHARED LAYOUT HELPERS
 
 array set layout {
-    rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405 centre 0.7
+    rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405
     track_pitch 0.42 track_clear 0.46 stub_pitch 0.39 crossover 0.46 flip 1
 }
 
@@ -145,8 +145,8 @@ proc layout_items {row items x marks {twin 0}} {
 # Align marks over the rows of several cells
 proc layout_marks {rows {marks {}}} {
     set before $marks
-    foreach items $rows {
-        set at $::layout(centre)
+    foreach row $rows {
+        lassign $row at items
         foreach item $items {
             switch [lindex $item 0] {
                 pin {set at [expr {$at + $::layout(exit)}]}
@@ -166,7 +166,9 @@ proc layout_marks {rows {marks {}}} {
 proc layout_rows {plan} {
     set rows {}
     foreach row {n p} {
-        foreach side {left right} {lappend rows [concat [dict get $plan $row] [dict get $plan $side $row]]}
+        foreach side {left right} {
+            lappend rows [list [dict get $plan start] [concat [dict get $plan $row] [dict get $plan $side $row]]]
+        }
     }
     return $rows
 }
@@ -185,15 +187,21 @@ proc layout_finger_max {items} {
     return $width
 }
 
-# Row, channel and rail heights
-proc layout_frame {nitems pitems tracks} {
+# Row, channel and rail heights. A centre block reaching depth below the p row edge sits
+# above the first under levels of the channel, which alone may pass beneath it.
+proc layout_frame {nitems pitems tracks depth under} {
     global layout layout_row_n layout_row_p
     set nedge [expr {$layout(rail) + $layout(rail_gap) + $layout(pad)}]
     set nconv [expr {$nedge + [layout_finger_max $nitems] + 0.22 + $layout(conv)}]
     set bottom [expr {$nconv + $layout(track_clear)}]
     set top [expr {$bottom + ([layout_levels $tracks] - 1) * $layout(track_pitch)}]
-    set pconv [expr {$top + $layout(track_clear)}]
-    set pedge [expr {$pconv + $layout(conv) + 0.22 + [layout_finger_max $pitems]}]
+    set rise [expr {$layout(conv) + 0.22 + [layout_finger_max $pitems]}]
+    set pedge [expr {$top + $layout(track_clear) + $rise}]
+    if {$depth > 0} {
+        set beneath [expr {$bottom + ([layout_levels [lrange $tracks 0 $under-1]] - 1) * $layout(track_pitch)}]
+        set pedge [expr {max($pedge, $beneath + $layout(track_clear) + $depth)}]
+    }
+    set pconv [expr {$pedge - $rise}]
     set ceiling [expr {$pedge + $layout(pad) + $layout(rail_gap) + $layout(rail)}]
     array set layout_row_n [list sense 1 edge $nedge rail vss rail_y [expr {$layout(rail) / 2.0}] \
         conv_y $nconv pin_y 0 stubs {}]
@@ -206,7 +214,7 @@ proc layout_frame {nitems pitems tracks} {
 # three tracks, a low on the left and high on the right, b the other way, the middle one
 # empty. A pair that crosses the centre line sees the same neighbours on both sides that
 # way; two tracks of its own would leave each net with different ones.
-proc layout_channel {y0 tracks} {
+proc layout_channel {y0 tracks keepouts} {
     global layout layout_row_n layout_row_p
     set pitch $layout(track_pitch)
     set d $layout(crossover)
@@ -250,12 +258,15 @@ proc layout_channel {y0 tracks} {
     }
 
     # TRACKS
+    # A track that only joins two stubs in one column is stretched to the Metal2 minimum area.
     set segments {}
     foreach key [array names extent] {
         lassign [split $key ,] net y
         set xs [lsort -real $extent($key)]
-        layout_box m2 [lindex $xs 0] [expr {$y - 0.1}] [lindex $xs end] [expr {$y + 0.1}]
-        lappend segments [list $net $y [lindex $xs 0] [lindex $xs end]]
+        set x1 [expr {min([lindex $xs 0], ([lindex $xs 0] + [lindex $xs end]) / 2.0 - 0.36)}]
+        set x2 [expr {max([lindex $xs end], ([lindex $xs 0] + [lindex $xs end]) / 2.0 + 0.36)}]
+        layout_box m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+        lappend segments [list $net $y $x1 $x2]
     }
 
     # SHORTS
@@ -277,6 +288,10 @@ proc layout_channel {y0 tracks} {
                 lappend faults "tracks of $na and $nb meet"
             }
         }
+        foreach keepout $keepouts {
+            lassign $keepout x1 x2 y1
+            if {$ya > $y1 && $a1 < $x2 && $x1 < $a2} {lappend faults "track of $na runs under the centre"}
+        }
     }
     if {$faults ne {}} {error [join [lsort -unique $faults] \n]}
 }
@@ -293,10 +308,46 @@ proc layout_rails {x1 x2 y1 well} {
     layout_box nsubdiffcont [expr {$x1 + 0.31}] [expr {$y1 - 0.47}] [expr {$x2 - 0.31}] [expr {$y1 - 0.31}]
 }
 
-# Cell from its plan: n and p hold the top side's devices, drawn leftwards and mirrored
-# rightwards as their twins, left and right the devices of neither side further out
+# Strip centres of a centre block, 0.51 um apart from u = 0.255 outwards; gates at half steps
+proc layout_u {k} {expr {0.255 + 0.51 * $k}}
+
+# Diffusion of one finger row from strip k0 on, over poly already painted, which forms the
+# gates. Each strip is {net y1 y2} for its contact, or {} for none. Drain and source contacts
+# cover only part of a finger and keep clear of each other, since Metal1 beside a finger or
+# a facing strip adds more to the node than the diffusion does.
+proc layout_fingers {kind k0 y0 height strips} {
+    set u1 [expr {[layout_u $k0] - 0.15}]
+    set u2 [expr {[layout_u [expr {$k0 + [llength $strips] - 1}]] + 0.15}]
+    layout_box ${kind}diff $u1 $y0 $u2 [expr {$y0 + $height}]
+    set k $k0
+    foreach strip $strips {
+        if {$strip ne {}} {
+            lassign $strip net y1 y2
+            set u [layout_u $k]
+            layout_box ${kind}diffc [expr {$u - 0.08}] $y1 [expr {$u + 0.08}] $y2
+            layout_box m1 [expr {$u - 0.08}] [expr {$y1 - 0.05}] [expr {$u + 0.08}] [expr {$y2 + 0.05}]
+        }
+        set k [expr {$k + 1}]
+    }
+}
+
+proc layout_poly {k y1 y2} {
+    set u [layout_u $k]
+    layout_box poly [expr {$u - 0.065}] $y1 [expr {$u + 0.065}] $y2
+}
+
+# Poly contact with its Metal1, endcaps along x
+proc layout_gate_contact {u y} {
+    layout_box poly [expr {$u - 0.15}] [expr {$y - 0.15}] [expr {$u + 0.15}] [expr {$y + 0.15}]
+    layout_box polycont [expr {$u - 0.08}] [expr {$y - 0.08}] [expr {$u + 0.08}] [expr {$y + 0.08}]
+    layout_box m1 [expr {$u - 0.13}] [expr {$y - 0.08}] [expr {$u + 0.13}] [expr {$y + 0.08}]
+}
+
+# Cell from its plan: n and p hold the top side's devices, drawn outwards from start and
+# mirrored rightwards as their twins, left and right the devices of neither side further
+# out. The plan's centre procedure draws what lies within start and returns its keepouts.
 proc layout_cell {cell plan others folder} {
-    global layout
+    global layout layout_row_p
     cellname create $cell
     load $cell
     set layout(ports) [dict get $plan ports]
@@ -310,22 +361,25 @@ proc layout_cell {cell plan others folder} {
         set all($row) [concat [dict get $plan $row] [dict get $plan left $row] [dict get $plan right $row]]
     }
     set tracks [dict get $plan tracks]
-    lassign [layout_frame $all(n) $all(p) $tracks] channel height
+    lassign [layout_frame $all(n) $all(p) $tracks [dict get $plan depth] [dict get $plan under]] channel height
     set edges {}
     foreach side {left right} twin {0 1} flip {-1 1} {
         set layout(flip) $flip
         set edge 0
         foreach row {n p} {
-            set x [layout_items $row [dict get $plan $row] $layout(centre) $marks $twin]
+            set x [layout_items $row [dict get $plan $row] [dict get $plan start] $marks $twin]
             set edge [expr {max($edge, [layout_items $row [dict get $plan $side $row] $x $marks])}]
         }
         lappend edges [expr {$flip * $edge}]
     }
+
+    # CENTRE
+    lassign [[dict get $plan centre] $layout_row_p(edge) $height] keepouts well
     set layout(flip) 1
 
     # CHANNEL AND RAILS
-    layout_channel $channel $tracks
-    set well [expr {$channel + ([layout_levels $tracks] - 1) * $layout(track_pitch) + 0.3}]
+    layout_channel $channel $tracks $keepouts
+    if {$well eq {}} {set well [expr {$channel + ([layout_levels $tracks] - 1) * $layout(track_pitch) + 0.3}]}
     layout_rails {*}$edges $height $well
 
     # SAVE
@@ -336,52 +390,137 @@ proc layout_cell {cell plan others folder} {
     cd $here
 }
 
+# Top edge pin on Metal2 from a via at (x, y)
+proc layout_riser {net x y top} {
+    layout_via $x $y v v
+    layout_box m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $top
+    layout_label $net m2 [expr {$x - 0.1}] [expr {$top - 0.5}] [expr {$x + 0.1}] $top
+}
+
 # KAZRACE_ARBITER
-# The latch halves meet at the centre line, so that q and qb stay short. Each nMOS shares
-# its column with the pMOS above it, and the track order keeps their stubs apart.
+# The NAND latch hangs from the p row at the centre line: its pMOS in the row, its nMOS
+# 0.92 um below and the main sampler's input pair under them, each finger one poly line
+# through all three. Each half carries its output on Metal1 along one channel row to the
+# contact of the other half's gate bar on the centre line, while its own gate bar lies on
+# the other row, so that q and qb meet only at those two contacts. The completion gates
+# share the latch input's poly beside it, so that each path end stays on one side.
+
+proc kazrace_arbiter_centre {top ceiling} {
+    global layout layout_row_p
+    set pb [expr {$top - 2.5}]
+    set nt [expr {$pb - 0.92}]
+    set nb [expr {$nt - 2.0}]
+    set pair [expr {$nb - 1.35}]
+    set jumper [expr {$pb + 0.95}]
+    set rows [list [expr {$pb - 0.22}] [expr {$nt + 0.22}]]
+    foreach twin {0 1} flip {-1 1} {
+        set layout(flip) $flip
+        foreach net {q qb q_stack in_top c1_stack c2_stack drain_top} {set $net [layout_twin $net $twin]}
+        lassign [expr {$twin ? [lreverse $rows] : $rows}] link bar
+
+        # GATES
+        foreach k {0.5 1.5 2.5 3.5} {layout_poly $k [expr {$nb - 0.18}] [expr {$top + 0.18}]}
+        layout_poly 0.5 [expr {$pair - 0.18}] $nb
+        layout_box poly -0.15 [expr {$bar - 0.065}] [expr {[layout_u 3.5] + 0.065}] [expr {$bar + 0.065}]
+        layout_gate_contact 0 $bar
+        foreach k {4.5 5.5 6.5 7.5 9.5 11.5} top_end [list $nt $pb $pb $pb [expr {$nb + 1.2}] [expr {$nb + 1.2}]] {
+            layout_poly $k [expr {$nb - 0.2}] [expr {$top_end + ($top_end == $pb ? 0.78 : 0.18)}]
+        }
+        layout_box poly [expr {[layout_u 4.5] - 0.065}] [expr {$nb - 0.2}] 6.95 [expr {$nb - 0.07}]
+        layout_gate_contact 6.8 [expr {$nb - 0.135}]
+
+        # DIFFUSION
+        set drain [list [expr {$pb + 0.07}] [expr {$pb + 0.57}]]
+        set source [list [expr {$top - 0.91}] [expr {$top - 0.07}]]
+        layout_fingers p 0 $pb 2.5 [list [list vdd {*}$source] [list $q {*}$drain] \
+            [list vdd {*}$source] [list $q {*}$drain] [list vdd {*}$source]]
+        set small [list [expr {$pb + 0.07}] [expr {$pb + 0.53}]]
+        layout_fingers p 5 $pb 0.6 [list [list $q {*}$small] [list vdd {*}$small] \
+            [list both_b {*}$small] [list vdd {*}$small]]
+        set drain [list [expr {$nt - 0.57}] [expr {$nt - 0.07}]]
+        set source [list [expr {$nb + 0.07}] [expr {$nb + 0.91}]]
+        set strips {}
+        foreach net [list $q_stack $q $q_stack $q $q_stack vss $q_stack vss $q_stack] {
+            lappend strips [list $net {*}[expr {$net eq $q ? $drain : $source}]]
+        }
+        layout_fingers n 0 $nb 2.0 $strips
+        set source [list [expr {$nb + 0.07}] [expr {$nb + 0.57}]]
+        layout_fingers n 9 $nb 1.2 [list [list vss {*}$source] [list $c2_stack {*}$source]]
+        layout_fingers n 11 $nb 1.2 [list [list $c1_stack {*}$source] [list both_b [expr {$nb + 0.07}] [expr {$nb + 1.13}]]]
+        set ends [list [expr {$pair + 0.07}] [expr {$pair + 0.57}]]
+        layout_fingers n 0 $pair 1.0 [list [list tail {*}$ends] [list $drain_top {*}$ends]]
+
+        # METAL
+        foreach k {1 3} {
+            set u [layout_u $k]
+            layout_box m1 [expr {$u - 0.08}] [expr {$nt - 0.62}] [expr {$u + 0.08}] [expr {$pb + 0.62}]
+        }
+        set u [layout_u 5]
+        layout_box m1 [expr {$u - 0.08}] [expr {$link - 0.08}] [expr {$u + 0.08}] [expr {$pb + 0.58}]
+        layout_box m1 -0.13 [expr {$link - 0.08}] [expr {$u + 0.08}] [expr {$link + 0.08}]
+        foreach k {0 2 4 6 8} {
+            set u [layout_u $k]
+            set bottom [expr {$k < 5 ? $top - 0.96 : $pb + 0.58}]
+            layout_box m1 [expr {$u - 0.08}] $bottom [expr {$u + 0.08}] [expr {$ceiling - 0.3}]
+        }
+        foreach k {5 7 9} {
+            set u [layout_u $k]
+            layout_box m1 [expr {$u - 0.08}] 0.3 [expr {$u + 0.08}] [expr {$nb + 0.96}]
+        }
+        foreach k {0 2 4 6 8} {
+            set u [layout_u $k]
+            layout_box m1 [expr {$u - 0.08}] [expr {$nb - 0.15}] [expr {$u + 0.08}] [expr {$nb + 0.96}]
+            layout_via $u [expr {$nb - 0.15}] v h
+        }
+        layout_box m2 [expr {[layout_u 0] - 0.145}] [expr {$nb - 0.25}] [expr {[layout_u 8] + 0.145}] [expr {$nb - 0.05}]
+        foreach k {7 12} bottom [list [expr {$pb + 0.58}] [expr {$nb + 1.18}]] {
+            set u [layout_u $k]
+            layout_box m1 [expr {$u - 0.08}] $bottom [expr {$u + 0.08}] $jumper
+            layout_via $u $jumper v h
+        }
+        layout_box m2 [expr {[layout_u 7] - 0.145}] [expr {$jumper - 0.1}] [expr {[layout_u 12] + 0.145}] [expr {$jumper + 0.1}]
+        layout_riser $q [layout_u 1] [expr {$pb + 0.32}] $ceiling
+
+        # STUBS
+        foreach net [list tail $drain_top $c2_stack $c1_stack both_b $in_top] u [list {*}[lmap k {0 1 10 11 12} {layout_u $k}] 6.8] \
+            y [list [expr {$pair + 0.02}] [expr {$pair + 0.02}] {*}[lrepeat 3 [expr {$nb + 0.02}]] [expr {$nb - 0.215}]] {
+            lappend layout_row_p(stubs) [list $net [expr {$flip * $u}] $y]
+        }
+    }
+    set layout(flip) 1
+    layout_box ndiff -0.105 $pair 0.105 [expr {$pair + 1.0}]
+    list [list [list -0.92 0.92 [expr {$pair - 0.35}]] [list -7.0 7.0 [expr {$nb - 0.45}]]] [expr {$pb - 0.46}]
+}
 
 proc kazrace_arbiter_plan {} {
     dict create ports {in_top in_bottom arbiter_clock main q qb vdd vss} twins {
-        in_top in_bottom in_bottom in_top q qb qb q q_stack qb_stack c1_stack c2_stack
+        in_top in_bottom in_bottom in_top q qb qb q q_stack qb_stack c1_stack c2_stack c2_stack c1_stack
         drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
         hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack main_dummy main
-    } n {
-        {{xqnf xbnf} nmos 8 0.13 4 {q_stack q q_stack q q_stack} qb}
-        {{xqni xbni} nmos 8 0.13 4 {vss q_stack vss q_stack vss} in_top}
-        {align pins}
-        {align sampler}
-        {{xsit xsib} nmos 1 0.13 1 {tail drain_top} qb}
+    } start 6.8 centre kazrace_arbiter_centre depth 6.77 under 12 n {
+        {pin in_top}
+        {{xkn xkn_twin} nmos 0.5 0.13 1 {arbiter_clock vss} both_b}
         {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} arbiter_clock}
         {{xsnt xsnb} nmos 1.5 0.13 1 {sense_top drain_top} sense_bottom}
         {{xhtn xhbn} nmos 1 0.13 1 {hold_top hold_top_stack} sense_top}
         {{xhtm xhbm} nmos 1 0.13 1 {hold_top_stack vss} hold_bottom}
         {{xodn xomn} nmos 1 0.13 1 {main_dummy vss} hold_top}
-        {{xc1nt xc2nb} nmos 1.2 0.13 1 {both_b c1_stack} in_top}
-        {{xc1nb xc2nt} nmos 1.2 0.13 1 {vss c1_stack} in_bottom}
-        {{xkn xkn_twin} nmos 0.5 0.13 1 {arbiter_clock vss} both_b}
-        {pin in_top}
     } p {
-        {{xqpf xbpf} pmos 10 0.13 4 {vdd q vdd q vdd} qb}
-        {{xqpi xbpi} pmos 0.6 0.13 1 {q vdd} in_top}
-        {align pins}
-        {pin q}
-        {pin arbiter_clock}
-        {pin main_dummy}
-        {align sampler}
+        {pin -}
+        {{xkp xkp_twin} pmos 0.75 0.13 1 {arbiter_clock vdd} both_b}
         {{xsdt xsdb} pmos 0.3 0.13 1 {drain_top vdd} arbiter_clock}
         {{xsrt xsrb} pmos 0.3 0.13 1 {sense_top vdd} arbiter_clock}
         {{xspt xspb} pmos 1 0.13 1 {sense_top vdd} sense_bottom}
+        {align pins}
+        {pin arbiter_clock}
+        {pin main_dummy}
         {{xhtp xhbp} pmos 0.8 0.13 1 {hold_top vdd} sense_top}
         {{xhtf xhbf} pmos 0.8 0.13 1 {hold_top vdd} hold_bottom}
         {{xodp xomp} pmos 1.5 0.13 1 {main_dummy vdd} hold_top}
-        {{xc1pt xc2pb} pmos 0.6 0.13 1 {both_b vdd} in_top}
-        {{xc1pb xc2pt} pmos 0.6 0.13 1 {both_b vdd} in_bottom}
-        {{xkp xkp_twin} pmos 0.75 0.13 1 {arbiter_clock vdd} both_b}
     } left {n {} p {}} right {n {} p {}} tracks {
-        tail {q_stack qb_stack hold_top_stack hold_bottom_stack c1_stack c2_stack}
-        {drain_top drain_bottom} {twist hold_top hold_bottom} {main_dummy main}
-        {twist sense_top sense_bottom} both_b {} {twist in_top in_bottom} {}
-        {twist qb q} {} arbiter_clock
+        {twist hold_bottom hold_top} {hold_top_stack hold_bottom_stack} c1_stack {main_dummy main}
+        {in_top in_bottom} {twist sense_top sense_bottom} both_b arbiter_clock tail c2_stack
+        {drain_top drain_bottom}
     }
 }
 
@@ -390,39 +529,64 @@ proc kazrace_arbiter_draw {{folder build/layout}} {
 }
 
 # KAZRACE_SHADOW
-# The chains run inwards, so that each stage's output meets the next stage's gate loop.
+# The input pair sits at the bottom edge on the centre line, its gates straight above the q
+# and qb pins, q on the left, so that the sampler's bottom side is drawn on the left. The
+# chains run inwards, so that each stage's output meets the next stage's gate loop.
+
+proc kazrace_shadow_centre {top ceiling} {
+    global layout layout_row_n
+    set y0 [expr {$layout(rail) + $layout(rail_gap) + $layout(pad)}]
+    set gate [expr {$y0 - 0.22}]
+    set ends [list [expr {$y0 + 0.43}] [expr {$y0 + 0.93}]]
+    foreach twin {0 1} flip {-1 1} {
+        set layout(flip) $flip
+        set u [layout_u 1]
+        layout_poly 1 [expr {$gate - 0.15}] [expr {$y0 + 1.18}]
+        layout_gate_contact $u $gate
+        layout_via $u $gate h v
+        layout_box m1 [expr {$u - 0.225}] [expr {$gate - 0.105}] [expr {$u + 0.225}] [expr {$gate + 0.105}]
+        layout_box m2 [expr {$u - 0.1}] 0 [expr {$u + 0.1}] $gate
+        layout_label [layout_twin q $twin] m2 [expr {$u - 0.1}] 0 [expr {$u + 0.1}] 0.5
+        set drain [layout_twin drain_bottom $twin]
+        layout_fingers n 0.5 $y0 1.0 [list [list tail {*}$ends] [list $drain {*}$ends]]
+        foreach net [list tail $drain] k {0.5 1.5} {
+            lappend layout_row_n(stubs) [list $net [expr {$flip * [layout_u $k]}] [expr {$y0 + 0.98}]]
+        }
+    }
+    set layout(flip) 1
+    layout_box ndiff -0.36 $y0 0.36 [expr {$y0 + 1.0}]
+    list {} {}
+}
 
 proc kazrace_shadow_plan {} {
     dict create ports {arbiter_clock q qb main shadow flag response done vdd vss} twins {
-        q qb qb q drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
+        q qb qb q drain_top drain_bottom drain_bottom drain_top sense_top sense_bottom sense_bottom sense_top
         hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack
-        shadow_b shadow e1_stack e2_stack
-    } n {
-        {{xsit xsib} nmos 1 0.13 1 {tail drain_top} qb}
+        hold_bottom_stack hold_top_stack shadow_b shadow shadow shadow_b e1_stack e2_stack
+    } start 1.5 centre kazrace_shadow_centre depth 0 under 0 n {
         {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} shadow_clock}
-        {{xsnt xsnb} nmos 1.5 0.13 1 {sense_top drain_top} sense_bottom}
+        {{xsnb xsnt} nmos 1.5 0.13 1 {sense_bottom drain_bottom} sense_top}
         {align pins}
-        {pin q}
         {pin arbiter_clock}
         {pin {- main}}
         {align sampler}
-        {{xhtn xhbn} nmos 1 0.13 1 {hold_top hold_top_stack} sense_top}
-        {{xhtm xhbm} nmos 1 0.13 1 {hold_top_stack vss} hold_bottom}
-        {{xobn xosn} nmos 1 0.13 1 {shadow_b vss} hold_top}
+        {{xhbn xhtn} nmos 1 0.13 1 {hold_bottom hold_bottom_stack} sense_bottom}
+        {{xhbm xhtm} nmos 1 0.13 1 {hold_bottom_stack vss} hold_top}
+        {{xosn xobn} nmos 1 0.13 1 {shadow vss} hold_bottom}
         {align decision}
         {{xe1nt xe2nb} nmos 0.3 0.13 1 {decided e1_stack} sense_top}
         {{xe1nb xe2nt} nmos 0.3 0.13 1 {vss e1_stack} sense_bottom}
         {{xd6n xd6n_twin} nmos 0.5 0.13 1 {shadow_clock vss} delay5}
     } p {
-        {{xsdt xsdb} pmos 0.3 0.13 1 {vdd drain_top} shadow_clock}
-        {{xsrt xsrb} pmos 0.3 0.13 1 {sense_top vdd} shadow_clock}
-        {{xspt xspb} pmos 1 0.13 1 {sense_top vdd} sense_bottom}
+        {{xsdb xsdt} pmos 0.3 0.13 1 {vdd drain_bottom} shadow_clock}
+        {{xsrb xsrt} pmos 0.3 0.13 1 {sense_bottom vdd} shadow_clock}
+        {{xspb xspt} pmos 1 0.13 1 {sense_bottom vdd} sense_top}
         {align pins}
         {align sampler}
-        {{xhtp xhbp} pmos 0.8 0.13 1 {hold_top vdd} sense_top}
-        {{xhtf xhbf} pmos 0.8 0.13 1 {hold_top vdd} hold_bottom}
-        {{xobp xosp} pmos 1.5 0.13 1 {shadow_b vdd} hold_top}
-        {pin shadow_b}
+        {{xhbp xhtp} pmos 0.8 0.13 1 {hold_bottom vdd} sense_bottom}
+        {{xhbf xhtf} pmos 0.8 0.13 1 {hold_bottom vdd} hold_top}
+        {{xosp xobp} pmos 1.5 0.13 1 {shadow vdd} hold_bottom}
+        {pin shadow}
         {align decision}
         {{xe1pt xe2pb} pmos 0.3 0.13 1 {decided vdd} sense_top}
         {{xe1pb xe2pt} pmos 0.3 0.13 1 {decided vdd} sense_bottom}
@@ -501,7 +665,7 @@ proc kazrace_shadow_plan {} {
         {tail done_stack flag_true response_shadow}
         {hold_top_stack hold_bottom_stack e1_stack e2_stack flag_false response_main}
         {drain_top drain_bottom delay1 delay2 delay3 delay4 settle1 settle2 settle3 settle4 settle5 settle6 settle7}
-        {twist hold_top hold_bottom} main {twist sense_top sense_bottom} decided {} {twist qb q} {}
+        {twist hold_top hold_bottom} main {twist sense_top sense_bottom} decided
         shadow_clock delay5 arbiter_clock {settle8 main_b} {done_b flag_b} {done response_b}
         shadow_b shadow flag response
         {flag_pull response_pull}
