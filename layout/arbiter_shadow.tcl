@@ -188,19 +188,15 @@ proc layout_finger_max {items} {
 }
 
 # Row, channel and rail heights. A centre block reaching depth below the p row edge sits
-# above the first under levels of the channel, which alone may pass beneath it.
-proc layout_frame {nitems pitems tracks depth under} {
+# above every track of the channel.
+proc layout_frame {nitems pitems tracks depth} {
     global layout layout_row_n layout_row_p
     set nedge [expr {$layout(rail) + $layout(rail_gap) + $layout(pad)}]
     set nconv [expr {$nedge + [layout_finger_max $nitems] + 0.22 + $layout(conv)}]
     set bottom [expr {$nconv + $layout(track_clear)}]
     set top [expr {$bottom + ([layout_levels $tracks] - 1) * $layout(track_pitch)}]
     set rise [expr {$layout(conv) + 0.22 + [layout_finger_max $pitems]}]
-    set pedge [expr {$top + $layout(track_clear) + $rise}]
-    if {$depth > 0} {
-        set beneath [expr {$bottom + ([layout_levels [lrange $tracks 0 $under-1]] - 1) * $layout(track_pitch)}]
-        set pedge [expr {max($pedge, $beneath + $layout(track_clear) + $depth)}]
-    }
+    set pedge [expr {$top + $layout(track_clear) + max($rise, $depth)}]
     set pconv [expr {$pedge - $rise}]
     set ceiling [expr {$pedge + $layout(pad) + $layout(rail_gap) + $layout(rail)}]
     array set layout_row_n [list sense 1 edge $nedge rail vss rail_y [expr {$layout(rail) / 2.0}] \
@@ -345,7 +341,8 @@ proc layout_gate_contact {u y} {
 
 # Cell from its plan: n and p hold the top side's devices, drawn outwards from start and
 # mirrored rightwards as their twins, left and right the devices of neither side further
-# out. The plan's centre procedure draws what lies within start and returns its keepouts.
+# out. The plan's centre procedure draws what lies within start and returns the areas that
+# no track may enter and the lower edge of the n well, or {} for the usual one.
 proc layout_cell {cell plan others folder} {
     global layout layout_row_p
     cellname create $cell
@@ -361,7 +358,7 @@ proc layout_cell {cell plan others folder} {
         set all($row) [concat [dict get $plan $row] [dict get $plan left $row] [dict get $plan right $row]]
     }
     set tracks [dict get $plan tracks]
-    lassign [layout_frame $all(n) $all(p) $tracks [dict get $plan depth] [dict get $plan under]] channel height
+    lassign [layout_frame $all(n) $all(p) $tracks [dict get $plan depth]] channel height
     set edges {}
     foreach side {left right} twin {0 1} flip {-1 1} {
         set layout(flip) $flip
@@ -374,7 +371,7 @@ proc layout_cell {cell plan others folder} {
     }
 
     # CENTRE
-    lassign [[dict get $plan centre] $layout_row_p(edge) $height] keepouts well
+    lassign [[dict get $plan centre] [dict get $plan start] $layout_row_p(edge) $height] keepouts well
     set layout(flip) 1
 
     # CHANNEL AND RAILS
@@ -399,13 +396,13 @@ proc layout_riser {net x y top} {
 
 # KAZRACE_ARBITER
 # The NAND latch hangs from the p row at the centre line: its pMOS in the row, its nMOS
-# 0.92 um below and the main sampler's input pair under them, each finger one poly line
-# through all three. Each half carries its output on Metal1 along one channel row to the
-# contact of the other half's gate bar on the centre line, while its own gate bar lies on
-# the other row, so that q and qb meet only at those two contacts. The completion gates
-# share the latch input's poly beside it, so that each path end stays on one side.
+# 0.92 um below and the main sampler's input pair under them. Each half carries its output
+# on Metal1 along one row of the channel between them to the gate contact of the other half
+# on the centre line, while its own gate contact sits on the other row, so that q and qb
+# meet only at those two contacts. The completion gates share the latch input's poly beside
+# the latch, so that each path end stays on its own side; c1_stack and c2_stack cross over.
 
-proc kazrace_arbiter_centre {top ceiling} {
+proc kazrace_arbiter_centre {pin top ceiling} {
     global layout layout_row_p
     set pb [expr {$top - 2.5}]
     set nt [expr {$pb - 0.92}]
@@ -415,19 +412,25 @@ proc kazrace_arbiter_centre {top ceiling} {
     set rows [list [expr {$pb - 0.22}] [expr {$nt + 0.22}]]
     foreach twin {0 1} flip {-1 1} {
         set layout(flip) $flip
-        foreach net {q qb q_stack in_top c1_stack c2_stack drain_top} {set $net [layout_twin $net $twin]}
+        foreach net {q q_stack in_top c1_stack c2_stack drain_top} {set $net [layout_twin $net $twin]}
         lassign [expr {$twin ? [lreverse $rows] : $rows}] link bar
 
         # GATES
-        foreach k {0.5 1.5 2.5 3.5} {layout_poly $k [expr {$nb - 0.18}] [expr {$top + 0.18}]}
-        layout_poly 0.5 [expr {$pair - 0.18}] $nb
-        layout_box poly -0.15 [expr {$bar - 0.065}] [expr {[layout_u 3.5] + 0.065}] [expr {$bar + 0.065}]
+        layout_poly 0.5 [expr {$pair - 0.18}] [expr {$top + 0.2}]
+        foreach k {1.5 2.5 3.5} {
+            layout_poly $k [expr {$nb - 0.2}] [expr {$nt + 0.18}]
+            layout_poly $k [expr {$pb - 0.18}] [expr {$top + 0.2}]
+        }
+        foreach y [list [expr {$nb - 0.135}] [expr {$top + 0.135}]] {
+            layout_box poly [expr {[layout_u 0.5] - 0.065}] [expr {$y - 0.065}] [expr {[layout_u 3.5] + 0.065}] [expr {$y + 0.065}]
+        }
+        layout_box poly -0.15 [expr {$bar - 0.065}] [layout_u 0.5] [expr {$bar + 0.065}]
         layout_gate_contact 0 $bar
         foreach k {4.5 5.5 6.5 7.5 9.5 11.5} top_end [list $nt $pb $pb $pb [expr {$nb + 1.2}] [expr {$nb + 1.2}]] {
             layout_poly $k [expr {$nb - 0.2}] [expr {$top_end + ($top_end == $pb ? 0.78 : 0.18)}]
         }
-        layout_box poly [expr {[layout_u 4.5] - 0.065}] [expr {$nb - 0.2}] 6.95 [expr {$nb - 0.07}]
-        layout_gate_contact 6.8 [expr {$nb - 0.135}]
+        layout_box poly [expr {[layout_u 4.5] - 0.065}] [expr {$nb - 0.2}] [expr {$pin + 0.15}] [expr {$nb - 0.07}]
+        layout_gate_contact $pin [expr {$nb - 0.135}]
 
         # DIFFUSION
         set drain [list [expr {$pb + 0.07}] [expr {$pb + 0.57}]]
@@ -456,7 +459,7 @@ proc kazrace_arbiter_centre {top ceiling} {
             layout_box m1 [expr {$u - 0.08}] [expr {$nt - 0.62}] [expr {$u + 0.08}] [expr {$pb + 0.62}]
         }
         set u [layout_u 5]
-        layout_box m1 [expr {$u - 0.08}] [expr {$link - 0.08}] [expr {$u + 0.08}] [expr {$pb + 0.58}]
+        layout_box m1 [expr {$u - 0.08}] [expr {$nt + 0.14}] [expr {$u + 0.08}] [expr {$pb + 0.58}]
         layout_box m1 -0.13 [expr {$link - 0.08}] [expr {$u + 0.08}] [expr {$link + 0.08}]
         foreach k {0 2 4 6 8} {
             set u [layout_u $k]
@@ -479,10 +482,10 @@ proc kazrace_arbiter_centre {top ceiling} {
             layout_via $u $jumper v h
         }
         layout_box m2 [expr {[layout_u 7] - 0.145}] [expr {$jumper - 0.1}] [expr {[layout_u 12] + 0.145}] [expr {$jumper + 0.1}]
-        layout_riser $q [layout_u 1] [expr {$pb + 0.32}] $ceiling
+        layout_riser $q [layout_u 3] [expr {$pb + 0.32}] $ceiling
 
         # STUBS
-        foreach net [list tail $drain_top $c2_stack $c1_stack both_b $in_top] u [list {*}[lmap k {0 1 10 11 12} {layout_u $k}] 6.8] \
+        foreach net [list tail $drain_top $c2_stack $c1_stack both_b $in_top] u [list {*}[lmap k {0 1 10 11 12} {layout_u $k}] $pin] \
             y [list [expr {$pair + 0.02}] [expr {$pair + 0.02}] {*}[lrepeat 3 [expr {$nb + 0.02}]] [expr {$nb - 0.215}]] {
             lappend layout_row_p(stubs) [list $net [expr {$flip * $u}] $y]
         }
@@ -497,8 +500,11 @@ proc kazrace_arbiter_plan {} {
         in_top in_bottom in_bottom in_top q qb qb q q_stack qb_stack c1_stack c2_stack c2_stack c1_stack
         drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
         hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack main_dummy main
-    } start 6.8 centre kazrace_arbiter_centre depth 6.77 under 12 n {
+    } start 6.8 centre kazrace_arbiter_centre depth 6.77 n {
         {pin in_top}
+        {align pins}
+        {pin -}
+        {pin -}
         {{xkn xkn_twin} nmos 0.5 0.13 1 {arbiter_clock vss} both_b}
         {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} arbiter_clock}
         {{xsnt xsnb} nmos 1.5 0.13 1 {sense_top drain_top} sense_bottom}
@@ -507,19 +513,19 @@ proc kazrace_arbiter_plan {} {
         {{xodn xomn} nmos 1 0.13 1 {main_dummy vss} hold_top}
     } p {
         {pin -}
+        {align pins}
+        {pin arbiter_clock}
+        {pin main_dummy}
         {{xkp xkp_twin} pmos 0.75 0.13 1 {arbiter_clock vdd} both_b}
         {{xsdt xsdb} pmos 0.3 0.13 1 {drain_top vdd} arbiter_clock}
         {{xsrt xsrb} pmos 0.3 0.13 1 {sense_top vdd} arbiter_clock}
         {{xspt xspb} pmos 1 0.13 1 {sense_top vdd} sense_bottom}
-        {align pins}
-        {pin arbiter_clock}
-        {pin main_dummy}
         {{xhtp xhbp} pmos 0.8 0.13 1 {hold_top vdd} sense_top}
         {{xhtf xhbf} pmos 0.8 0.13 1 {hold_top vdd} hold_bottom}
         {{xodp xomp} pmos 1.5 0.13 1 {main_dummy vdd} hold_top}
     } left {n {} p {}} right {n {} p {}} tracks {
-        {twist hold_bottom hold_top} {hold_top_stack hold_bottom_stack} c1_stack {main_dummy main}
-        {in_top in_bottom} {twist sense_top sense_bottom} both_b arbiter_clock tail c2_stack
+        {hold_top_stack hold_bottom_stack} {main_dummy main} c1_stack {twist hold_top hold_bottom}
+        c2_stack {twist sense_top sense_bottom} {in_top in_bottom} arbiter_clock tail both_b
         {drain_top drain_bottom}
     }
 }
@@ -529,32 +535,31 @@ proc kazrace_arbiter_draw {{folder build/layout}} {
 }
 
 # KAZRACE_SHADOW
-# The input pair sits at the bottom edge on the centre line, its gates straight above the q
-# and qb pins, q on the left, so that the sampler's bottom side is drawn on the left. The
-# chains run inwards, so that each stage's output meets the next stage's gate loop.
+# The input pair sits at the bottom edge, its gates straight above the q and qb pins, q on
+# the left, so that the sampler's bottom side is drawn on the left. The chains run inwards,
+# so that each stage's output meets the next stage's gate loop.
 
-proc kazrace_shadow_centre {top ceiling} {
+proc kazrace_shadow_centre {pin top ceiling} {
     global layout layout_row_n
     set y0 [expr {$layout(rail) + $layout(rail_gap) + $layout(pad)}]
     set gate [expr {$y0 - 0.22}]
     set ends [list [expr {$y0 + 0.43}] [expr {$y0 + 0.93}]]
     foreach twin {0 1} flip {-1 1} {
         set layout(flip) $flip
-        set u [layout_u 1]
-        layout_poly 1 [expr {$gate - 0.15}] [expr {$y0 + 1.18}]
+        set u [layout_u 3]
+        layout_poly 3 [expr {$gate - 0.15}] [expr {$y0 + 1.18}]
         layout_gate_contact $u $gate
         layout_via $u $gate h v
         layout_box m1 [expr {$u - 0.225}] [expr {$gate - 0.105}] [expr {$u + 0.225}] [expr {$gate + 0.105}]
         layout_box m2 [expr {$u - 0.1}] 0 [expr {$u + 0.1}] $gate
         layout_label [layout_twin q $twin] m2 [expr {$u - 0.1}] 0 [expr {$u + 0.1}] 0.5
         set drain [layout_twin drain_bottom $twin]
-        layout_fingers n 0.5 $y0 1.0 [list [list tail {*}$ends] [list $drain {*}$ends]]
-        foreach net [list tail $drain] k {0.5 1.5} {
+        layout_fingers n 2.5 $y0 1.0 [list [list tail {*}$ends] [list $drain {*}$ends]]
+        foreach net [list tail $drain] k {2.5 3.5} {
             lappend layout_row_n(stubs) [list $net [expr {$flip * [layout_u $k]}] [expr {$y0 + 0.98}]]
         }
     }
     set layout(flip) 1
-    layout_box ndiff -0.36 $y0 0.36 [expr {$y0 + 1.0}]
     list {} {}
 }
 
@@ -563,7 +568,7 @@ proc kazrace_shadow_plan {} {
         q qb qb q drain_top drain_bottom drain_bottom drain_top sense_top sense_bottom sense_bottom sense_top
         hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack
         hold_bottom_stack hold_top_stack shadow_b shadow shadow shadow_b e1_stack e2_stack
-    } start 1.5 centre kazrace_shadow_centre depth 0 under 0 n {
+    } start 2.6 centre kazrace_shadow_centre depth 0 n {
         {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} shadow_clock}
         {{xsnb xsnt} nmos 1.5 0.13 1 {sense_bottom drain_bottom} sense_top}
         {align pins}
