@@ -187,8 +187,8 @@ proc layout_finger_max {items} {
     return $width
 }
 
-# Row, channel and rail heights. A centre block reaching depth below the p row edge sits
-# above every track of the channel.
+# Row, channel and rail heights, the centre block hanging depth below the p row edge
+# above every track
 proc layout_frame {nitems pitems tracks depth} {
     global layout layout_row_n layout_row_p
     set nedge [expr {$layout(rail) + $layout(rail_gap) + $layout(pad)}]
@@ -304,39 +304,45 @@ proc layout_rails {x1 x2 y1 well} {
     layout_box nsubdiffcont [expr {$x1 + 0.31}] [expr {$y1 - 0.47}] [expr {$x2 - 0.31}] [expr {$y1 - 0.31}]
 }
 
-# Strip centres of a centre block, 0.51 um apart from u = 0.255 outwards; gates at half steps
-proc layout_u {k} {expr {0.255 + 0.51 * $k}}
+# Centre block strip positions
+proc layout_strip {k} {expr {0.255 + 0.51 * $k}}
 
-# Diffusion of one finger row from strip k0 on, over poly already painted, which forms the
-# gates. Each strip is {net y1 y2} for its contact, or {} for none. Drain and source contacts
-# cover only part of a finger and keep clear of each other, since Metal1 beside a finger or
-# a facing strip adds more to the node than the diffusion does.
+# Finger row from strip k0 over the poly already painted, each strip {net y1 y2} or {}.
+# Contacts cover part of a finger only and keep clear of the facing strips, since Metal1
+# beside a finger or a strip adds more to a node than its diffusion does.
 proc layout_fingers {kind k0 y0 height strips} {
-    set u1 [expr {[layout_u $k0] - 0.15}]
-    set u2 [expr {[layout_u [expr {$k0 + [llength $strips] - 1}]] + 0.15}]
-    layout_box ${kind}diff $u1 $y0 $u2 [expr {$y0 + $height}]
+    set x1 [expr {[layout_strip $k0] - 0.15}]
+    set x2 [expr {[layout_strip [expr {$k0 + [llength $strips] - 1}]] + 0.15}]
+    layout_box ${kind}diff $x1 $y0 $x2 [expr {$y0 + $height}]
     set k $k0
     foreach strip $strips {
         if {$strip ne {}} {
             lassign $strip net y1 y2
-            set u [layout_u $k]
-            layout_box ${kind}diffc [expr {$u - 0.08}] $y1 [expr {$u + 0.08}] $y2
-            layout_box m1 [expr {$u - 0.08}] [expr {$y1 - 0.05}] [expr {$u + 0.08}] [expr {$y2 + 0.05}]
+            layout_wire ${kind}diffc $k $y1 $y2
+            layout_wire m1 $k [expr {$y1 - 0.05}] [expr {$y2 + 0.05}]
         }
         set k [expr {$k + 1}]
     }
 }
 
-proc layout_poly {k y1 y2} {
-    set u [layout_u $k]
-    layout_box poly [expr {$u - 0.065}] $y1 [expr {$u + 0.065}] $y2
+proc layout_poly {k y1 y2} {layout_wire poly $k $y1 $y2}
+
+# Vertical wire on strip k
+proc layout_wire {layer k y1 y2} {
+    set x [layout_strip $k]
+    set half [expr {$layer eq "poly" ? 0.065 : 0.08}]
+    layout_box $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Poly contact with its Metal1, endcaps along x
-proc layout_gate_contact {u y} {
-    layout_box poly [expr {$u - 0.15}] [expr {$y - 0.15}] [expr {$u + 0.15}] [expr {$y + 0.15}]
-    layout_box polycont [expr {$u - 0.08}] [expr {$y - 0.08}] [expr {$u + 0.08}] [expr {$y + 0.08}]
-    layout_box m1 [expr {$u - 0.13}] [expr {$y - 0.08}] [expr {$u + 0.13}] [expr {$y + 0.08}]
+proc layout_bar {layer x1 x2 y half} {
+    layout_box $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Poly contact with Metal1
+proc layout_gate_contact {x y} {
+    layout_box poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    layout_box polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    layout_box m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
 }
 
 # Cell from its plan: n and p hold the top side's devices, drawn outwards from start and
@@ -387,11 +393,10 @@ proc layout_cell {cell plan others folder} {
     cd $here
 }
 
-# Top edge pin on Metal2 from a via at (x, y)
-proc layout_riser {net x y top} {
-    layout_via $x $y v v
-    layout_box m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $top
-    layout_label $net m2 [expr {$x - 0.1}] [expr {$top - 0.5}] [expr {$x + 0.1}] $top
+# Straight Metal2 pin to the edge
+proc layout_riser {net x y edge} {
+    layout_box m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $edge
+    layout_label $net m2 [expr {$x - 0.1}] $edge [expr {$x + 0.1}] [expr {$edge + ($y > $edge ? 0.5 : -0.5)}]
 }
 
 # KAZRACE_ARBITER
@@ -404,12 +409,13 @@ proc layout_riser {net x y top} {
 
 proc kazrace_arbiter_centre {pin top ceiling} {
     global layout layout_row_p
-    set pb [expr {$top - 2.5}]
-    set nt [expr {$pb - 0.92}]
-    set nb [expr {$nt - 2.0}]
-    set pair [expr {$nb - 1.35}]
-    set jumper [expr {$pb + 0.95}]
-    set rows [list [expr {$pb - 0.22}] [expr {$nt + 0.22}]]
+    # lower edge of the latch pMOS, upper and lower edges of its nMOS, lower edge of the pair
+    set pmos [expr {$top - 2.5}]
+    set nmos [expr {$pmos - 0.92}]
+    set base [expr {$nmos - 2.0}]
+    set pair [expr {$base - 1.35}]
+    set jumper [expr {$pmos + 0.95}]
+    set rows [list [expr {$pmos - 0.22}] [expr {$nmos + 0.22}]]
     foreach twin {0 1} flip {-1 1} {
         set layout(flip) $flip
         foreach net {q q_stack in_top c1_stack c2_stack drain_top} {set $net [layout_twin $net $twin]}
@@ -418,81 +424,75 @@ proc kazrace_arbiter_centre {pin top ceiling} {
         # GATES
         layout_poly 0.5 [expr {$pair - 0.18}] [expr {$top + 0.2}]
         foreach k {1.5 2.5 3.5} {
-            layout_poly $k [expr {$nb - 0.2}] [expr {$nt + 0.18}]
-            layout_poly $k [expr {$pb - 0.18}] [expr {$top + 0.2}]
+            layout_poly $k [expr {$base - 0.2}] [expr {$nmos + 0.18}]
+            layout_poly $k [expr {$pmos - 0.18}] [expr {$top + 0.2}]
         }
-        foreach y [list [expr {$nb - 0.135}] [expr {$top + 0.135}]] {
-            layout_box poly [expr {[layout_u 0.5] - 0.065}] [expr {$y - 0.065}] [expr {[layout_u 3.5] + 0.065}] [expr {$y + 0.065}]
+        foreach y [list [expr {$base - 0.135}] [expr {$top + 0.135}]] {
+            layout_bar poly [expr {[layout_strip 0.5] - 0.065}] [expr {[layout_strip 3.5] + 0.065}] $y 0.065
         }
-        layout_box poly -0.15 [expr {$bar - 0.065}] [layout_u 0.5] [expr {$bar + 0.065}]
+        layout_bar poly -0.15 [layout_strip 0.5] $bar 0.065
         layout_gate_contact 0 $bar
-        foreach k {4.5 5.5 6.5 7.5 9.5 11.5} top_end [list $nt $pb $pb $pb [expr {$nb + 1.2}] [expr {$nb + 1.2}]] {
-            layout_poly $k [expr {$nb - 0.2}] [expr {$top_end + ($top_end == $pb ? 0.78 : 0.18)}]
+        foreach k {4.5 9.5 11.5} end [list $nmos [expr {$base + 1.2}] [expr {$base + 1.2}]] {
+            layout_poly $k [expr {$base - 0.2}] [expr {$end + 0.18}]
         }
-        layout_box poly [expr {[layout_u 4.5] - 0.065}] [expr {$nb - 0.2}] [expr {$pin + 0.15}] [expr {$nb - 0.07}]
-        layout_gate_contact $pin [expr {$nb - 0.135}]
+        foreach k {5.5 6.5 7.5} {layout_poly $k [expr {$base - 0.2}] [expr {$pmos + 0.78}]}
+        layout_bar poly [expr {[layout_strip 4.5] - 0.065}] [expr {$pin + 0.15}] [expr {$base - 0.135}] 0.065
+        layout_gate_contact $pin [expr {$base - 0.135}]
 
         # DIFFUSION
-        set drain [list [expr {$pb + 0.07}] [expr {$pb + 0.57}]]
+        set drain [list [expr {$pmos + 0.07}] [expr {$pmos + 0.57}]]
         set source [list [expr {$top - 0.91}] [expr {$top - 0.07}]]
-        layout_fingers p 0 $pb 2.5 [list [list vdd {*}$source] [list $q {*}$drain] \
+        layout_fingers p 0 $pmos 2.5 [list [list vdd {*}$source] [list $q {*}$drain] \
             [list vdd {*}$source] [list $q {*}$drain] [list vdd {*}$source]]
-        set small [list [expr {$pb + 0.07}] [expr {$pb + 0.53}]]
-        layout_fingers p 5 $pb 0.6 [list [list $q {*}$small] [list vdd {*}$small] \
+        set small [list [expr {$pmos + 0.07}] [expr {$pmos + 0.53}]]
+        layout_fingers p 5 $pmos 0.6 [list [list $q {*}$small] [list vdd {*}$small] \
             [list both_b {*}$small] [list vdd {*}$small]]
-        set drain [list [expr {$nt - 0.57}] [expr {$nt - 0.07}]]
-        set source [list [expr {$nb + 0.07}] [expr {$nb + 0.91}]]
+        set drain [list [expr {$nmos - 0.57}] [expr {$nmos - 0.07}]]
+        set source [list [expr {$base + 0.07}] [expr {$base + 0.91}]]
         set strips {}
         foreach net [list $q_stack $q $q_stack $q $q_stack vss $q_stack vss $q_stack] {
             lappend strips [list $net {*}[expr {$net eq $q ? $drain : $source}]]
         }
-        layout_fingers n 0 $nb 2.0 $strips
-        set source [list [expr {$nb + 0.07}] [expr {$nb + 0.57}]]
-        layout_fingers n 9 $nb 1.2 [list [list vss {*}$source] [list $c2_stack {*}$source]]
-        layout_fingers n 11 $nb 1.2 [list [list $c1_stack {*}$source] [list both_b [expr {$nb + 0.07}] [expr {$nb + 1.13}]]]
+        layout_fingers n 0 $base 2.0 $strips
+        set source [list [expr {$base + 0.07}] [expr {$base + 0.57}]]
+        layout_fingers n 9 $base 1.2 [list [list vss {*}$source] [list $c2_stack {*}$source]]
+        layout_fingers n 11 $base 1.2 [list [list $c1_stack {*}$source] \
+            [list both_b [expr {$base + 0.07}] [expr {$base + 1.13}]]]
         set ends [list [expr {$pair + 0.07}] [expr {$pair + 0.57}]]
         layout_fingers n 0 $pair 1.0 [list [list tail {*}$ends] [list $drain_top {*}$ends]]
 
-        # METAL
-        foreach k {1 3} {
-            set u [layout_u $k]
-            layout_box m1 [expr {$u - 0.08}] [expr {$nt - 0.62}] [expr {$u + 0.08}] [expr {$pb + 0.62}]
-        }
-        set u [layout_u 5]
-        layout_box m1 [expr {$u - 0.08}] [expr {$nt + 0.14}] [expr {$u + 0.08}] [expr {$pb + 0.58}]
-        layout_box m1 -0.13 [expr {$link - 0.08}] [expr {$u + 0.08}] [expr {$link + 0.08}]
+        # OUTPUT
+        foreach k {1 3} {layout_wire m1 $k [expr {$nmos - 0.62}] [expr {$pmos + 0.62}]}
+        layout_wire m1 5 [expr {$nmos + 0.14}] [expr {$pmos + 0.58}]
+        layout_bar m1 -0.13 [expr {[layout_strip 5] + 0.08}] $link 0.08
+        layout_via [layout_strip 3] [expr {$pmos + 0.32}] v v
+        layout_riser $q [layout_strip 3] [expr {$pmos + 0.32}] $ceiling
+
+        # SUPPLIES AND STACK
+        foreach k {0 2 4} {layout_wire m1 $k [expr {$top - 0.96}] [expr {$ceiling - 0.3}]}
+        foreach k {6 8} {layout_wire m1 $k [expr {$pmos + 0.58}] [expr {$ceiling - 0.3}]}
+        foreach k {5 7 9} {layout_wire m1 $k 0.3 [expr {$base + 0.96}]}
         foreach k {0 2 4 6 8} {
-            set u [layout_u $k]
-            set bottom [expr {$k < 5 ? $top - 0.96 : $pb + 0.58}]
-            layout_box m1 [expr {$u - 0.08}] $bottom [expr {$u + 0.08}] [expr {$ceiling - 0.3}]
+            layout_wire m1 $k [expr {$base - 0.15}] [expr {$base + 0.96}]
+            layout_via [layout_strip $k] [expr {$base - 0.15}] v h
         }
-        foreach k {5 7 9} {
-            set u [layout_u $k]
-            layout_box m1 [expr {$u - 0.08}] 0.3 [expr {$u + 0.08}] [expr {$nb + 0.96}]
-        }
-        foreach k {0 2 4 6 8} {
-            set u [layout_u $k]
-            layout_box m1 [expr {$u - 0.08}] [expr {$nb - 0.15}] [expr {$u + 0.08}] [expr {$nb + 0.96}]
-            layout_via $u [expr {$nb - 0.15}] v h
-        }
-        layout_box m2 [expr {[layout_u 0] - 0.145}] [expr {$nb - 0.25}] [expr {[layout_u 8] + 0.145}] [expr {$nb - 0.05}]
-        foreach k {7 12} bottom [list [expr {$pb + 0.58}] [expr {$nb + 1.18}]] {
-            set u [layout_u $k]
-            layout_box m1 [expr {$u - 0.08}] $bottom [expr {$u + 0.08}] $jumper
-            layout_via $u $jumper v h
-        }
-        layout_box m2 [expr {[layout_u 7] - 0.145}] [expr {$jumper - 0.1}] [expr {[layout_u 12] + 0.145}] [expr {$jumper + 0.1}]
-        layout_riser $q [layout_u 3] [expr {$pb + 0.32}] $ceiling
+        layout_bar m2 [expr {[layout_strip 0] - 0.145}] [expr {[layout_strip 8] + 0.145}] [expr {$base - 0.15}] 0.1
+        layout_wire m1 7 [expr {$pmos + 0.58}] $jumper
+        layout_wire m1 12 [expr {$base + 1.18}] $jumper
+        foreach k {7 12} {layout_via [layout_strip $k] $jumper v h}
+        layout_bar m2 [expr {[layout_strip 7] - 0.145}] [expr {[layout_strip 12] + 0.145}] $jumper 0.1
 
         # STUBS
-        foreach net [list tail $drain_top $c2_stack $c1_stack both_b $in_top] u [list {*}[lmap k {0 1 10 11 12} {layout_u $k}] $pin] \
-            y [list [expr {$pair + 0.02}] [expr {$pair + 0.02}] {*}[lrepeat 3 [expr {$nb + 0.02}]] [expr {$nb - 0.215}]] {
-            lappend layout_row_p(stubs) [list $net [expr {$flip * $u}] $y]
+        set stubs [list tail 0 $pair $drain_top 1 $pair $c2_stack 10 $base $c1_stack 11 $base both_b 12 $base]
+        foreach {net k y} $stubs {
+            lappend layout_row_p(stubs) [list $net [expr {$flip * [layout_strip $k]}] [expr {$y + 0.02}]]
         }
+        lappend layout_row_p(stubs) [list $in_top [expr {$flip * $pin}] [expr {$base - 0.215}]]
     }
     set layout(flip) 1
     layout_box ndiff -0.105 $pair 0.105 [expr {$pair + 1.0}]
-    list [list [list -0.92 0.92 [expr {$pair - 0.35}]] [list -7.0 7.0 [expr {$nb - 0.45}]]] [expr {$pb - 0.46}]
+    set keepouts [list [list -0.92 0.92 [expr {$pair - 0.35}]] [list -7.0 7.0 [expr {$base - 0.45}]]]
+    list $keepouts [expr {$pmos - 0.46}]
 }
 
 proc kazrace_arbiter_plan {} {
@@ -541,23 +541,27 @@ proc kazrace_arbiter_draw {{folder build/layout}} {
 
 proc kazrace_shadow_centre {pin top ceiling} {
     global layout layout_row_n
-    set y0 [expr {$layout(rail) + $layout(rail_gap) + $layout(pad)}]
-    set gate [expr {$y0 - 0.22}]
-    set ends [list [expr {$y0 + 0.43}] [expr {$y0 + 0.93}]]
+    set base $layout_row_n(edge)
+    set gate [expr {$base - 0.22}]
+    set ends [list [expr {$base + 0.43}] [expr {$base + 0.93}]]
     foreach twin {0 1} flip {-1 1} {
         set layout(flip) $flip
-        set u [layout_u 3]
-        layout_poly 3 [expr {$gate - 0.15}] [expr {$y0 + 1.18}]
-        layout_gate_contact $u $gate
-        layout_via $u $gate h v
-        layout_box m1 [expr {$u - 0.225}] [expr {$gate - 0.105}] [expr {$u + 0.225}] [expr {$gate + 0.105}]
-        layout_box m2 [expr {$u - 0.1}] 0 [expr {$u + 0.1}] $gate
-        layout_label [layout_twin q $twin] m2 [expr {$u - 0.1}] 0 [expr {$u + 0.1}] 0.5
+        set x [layout_strip 3]
         set drain [layout_twin drain_bottom $twin]
-        layout_fingers n 2.5 $y0 1.0 [list [list tail {*}$ends] [list $drain {*}$ends]]
+
+        # INPUT PAIR
+        layout_poly 3 [expr {$gate - 0.15}] [expr {$base + 1.18}]
+        layout_fingers n 2.5 $base 1.0 [list [list tail {*}$ends] [list $drain {*}$ends]]
         foreach net [list tail $drain] k {2.5 3.5} {
-            lappend layout_row_n(stubs) [list $net [expr {$flip * [layout_u $k]}] [expr {$y0 + 0.98}]]
+            lappend layout_row_n(stubs) [list $net [expr {$flip * [layout_strip $k]}] [expr {$base + 0.98}]]
         }
+
+        # GATE PIN
+        # Metal1 grows along the rail to its minimum area.
+        layout_gate_contact $x $gate
+        layout_via $x $gate h v
+        layout_bar m1 [expr {$x - 0.225}] [expr {$x + 0.225}] $gate 0.105
+        layout_riser [layout_twin q $twin] $x $gate 0
     }
     set layout(flip) 1
     list {} {}
