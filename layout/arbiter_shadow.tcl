@@ -1,9 +1,6 @@
 # SHARED LAYOUT HELPERS
 
-array set layout {
-    rail 0.6 rail_gap 0.22 pad 0.3 lead 0.12 loop 0.57 exit 0.45 conv 0.405
-    track_pitch 0.42 track_clear 0.46 stub_pitch 0.39 crossover 0.46 flip 1
-}
+array set layout {flip 1 pitch 0.42 row_gap 0.3 ports {} twins {}}
 
 # Box in um, mirrored about x = 0 while flip is -1
 proc layout_box {layer x1 y1 x2 y2} {
@@ -27,282 +24,386 @@ proc layout_via {x y m1 m2} {
     layout_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Via1 and via2 stacked, the Metal2 between them grown to its minimum area
+proc layout_stack {x y} {
+    layout_via $x $y h v
+    layout_via2 $x $y
+}
+
+proc layout_via2 {x y} {
+    layout_box m2 [expr {$x - 0.1}] [expr {$y - 0.365}] [expr {$x + 0.1}] [expr {$y + 0.365}]
+    layout_box m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    layout_box via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 proc layout_label {net layer x1 y1 x2 y2} {
     layout_box $layer $x1 $y1 $x2 $y2
     label $net c $layer
 }
 
-proc layout_pitch {l} {expr {$l + 0.38}}
-
-proc layout_advance {item} {
-    lassign $item names kind w l ng
-    expr {$::layout(lead) + $ng * [layout_pitch $l] + $::layout(loop) + $::layout(exit)}
-}
-
-# Device centred at (x, y)
-proc layout_place {name kind w l nf x y} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l $l nf $nf guard 0 \
-        viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates [expr {$nf > 1}]
-    select cell $name
-    if {$::layout(flip) < 0} {sideways}
-    lassign [select bbox] x1 y1 x2 y2
-    move to [format %.3fum [expr {$x * $::layout(flip) - ($x2 - $x1) / 2.0}]] \
-        [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-# Transistor from x outwards, its contact nets in that order. Source and drain leave on
-# Metal2, the gate on Metal1 round the far side, because at the kit's contact pitch the
-# three cannot leave side by side on one layer.
-proc layout_transistor {row name kind wtotal l ng nets gate x} {
-    upvar #0 layout_row_$row geometry
-    set w [expr {$wtotal / double($ng)}]
-    set p [layout_pitch $l]
-    set s $geometry(sense)
-    set xs [expr {$x + $::layout(lead)}]
-    set yc [expr {$geometry(edge) + $s * $w / 2.0}]
-    layout_place $name $kind $w $l $ng [expr {$xs + $ng * $p / 2.0}] $yc
-
-    # GATE LOOP
-    set outer [expr {$w / 2.0 + 0.22}]
-    set xg [expr {$xs + $ng * $p + $::layout(loop)}]
-    set xlast [expr {$xs + ($ng - 0.5) * $p}]
-    foreach yp [list [expr {$yc - $outer}] [expr {$yc + $outer}]] {
-        layout_box m1 [expr {$xlast - 0.13}] [expr {$yp - 0.08}] [expr {$xg + 0.1}] [expr {$yp + 0.08}]
-    }
-    layout_box m1 [expr {$xg - 0.1}] [expr {$yc - $outer - 0.08}] [expr {$xg + 0.1}] [expr {$yc + $outer + 0.08}]
-    lappend geometry(stubs) [list $gate [expr {$xg * $::layout(flip)}] [expr {$yc + $s * $outer}]]
-
-    # SOURCE AND DRAIN
-    # Under 0.5 um a contact's Metal1 misses the 0.09 um2 minimum area, so the outer pads
-    # grow outwards, into the room that lead and loop keep free.
-    set yconv [expr {$yc + $s * ($outer + $::layout(conv))}]
-    set x $xs
-    foreach net $nets i [lsearch -all $nets *] {
-        layout_via $x $yc h v
-        if {$w < 0.5 && ($i == 0 || $i == $ng)} {
-            set out [expr {$i == 0 ? -1 : 1}]
-            layout_box m1 [expr {$x - $out * 0.145}] [expr {$yc - 0.105}] [expr {$x + $out * 0.285}] [expr {$yc + 0.105}]
-        }
-        if {$net eq $geometry(rail)} {
-            layout_box m2 [expr {$x - 0.1}] $yc [expr {$x + 0.1}] $geometry(rail_y)
-            layout_via $x $geometry(rail_y) h v
-        } else {
-            layout_box m2 [expr {$x - 0.1}] $yc [expr {$x + 0.1}] $yconv
-            layout_via $x $yconv v v
-            lappend geometry(stubs) [list $net [expr {$x * $::layout(flip)}] $yconv]
-        }
-        set x [expr {$x + $p}]
-    }
-    return [expr {$xg + $::layout(exit)}]
-}
-
-# Edge pin on Metal2
-proc layout_pin {row net x} {
-    upvar #0 layout_row_$row geometry
-    set y1 $geometry(pin_y)
-    set y2 $geometry(conv_y)
-    layout_box m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+# Vertical wire, a pin where it ends on a cell edge
+proc layout_riser {net x y edge {layer m2}} {
+    layout_box $layer [expr {$x - 0.1}] $y [expr {$x + 0.1}] $edge
     if {$net in $::layout(ports)} {
-        layout_label $net m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y1 + ($y2 > $y1 ? 0.5 : -0.5)}]
+        layout_label $net $layer [expr {$x - 0.1}] $edge [expr {$x + 0.1}] [expr {$edge + ($y > $edge ? 0.5 : -0.5)}]
     }
-    layout_via $x $y2 v v
-    lappend geometry(stubs) [list $net [expr {$x * $::layout(flip)}] $y2]
 }
 
 proc layout_twin {net twin} {
+    set mark [string index $net 0]
+    if {$mark in {^ _}} {return $mark[layout_twin [string range $net 1 end] $twin]}
     if {$twin && [dict exists $::layout(twins) $net]} {return [dict get $::layout(twins) $net]}
     return $net
 }
 
-# Items of one row from x outwards: {name kind w l ng nets gate}, {pin net}, or {align mark},
-# which starts every row at the same x there. With twin 1 a device is drawn as its twin: the
-# second of its pair of names, under the twin nets. A pin may name a pair of nets likewise,
-# and a pin on net - only keeps its column free.
-proc layout_items {row items x marks {twin 0}} {
-    foreach item $items {
-        switch [lindex $item 0] {
-            pin {
-                set net [lindex $item 1]
-                set net [expr {[llength $net] == 2 ? [lindex $net $twin] : [layout_twin $net $twin]}]
-                if {$net ne "-"} {layout_pin $row $net $x}
-                set x [expr {$x + $::layout(exit)}]
-            }
-            align {set x [dict get $marks [lindex $item 1]]}
-            default {
-                lassign $item names kind w l ng nets gate
-                set twins {}
-                foreach net $nets {lappend twins [layout_twin $net $twin]}
-                set x [layout_transistor $row [lindex $names $twin] $kind $w $l $ng $twins \
-                    [layout_twin $gate $twin] $x]
-            }
-        }
-    }
-    return $x
+# Poly contact with Metal1 along x (h) or y (v)
+proc layout_gate_contact {x y {dir h}} {
+    layout_box poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    layout_box polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    lassign [expr {$dir eq "h" ? {0.13 0.08} : {0.08 0.13}}] dx dy
+    layout_box m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-# Align marks over the rows of several cells
-proc layout_marks {rows {marks {}}} {
-    set before $marks
-    foreach row $rows {
-        lassign $row at items
-        foreach item $items {
-            switch [lindex $item 0] {
-                pin {set at [expr {$at + $::layout(exit)}]}
-                align {
-                    set mark [lindex $item 1]
-                    if {[dict exists $marks $mark]} {set at [expr {max($at, [dict get $marks $mark])}]}
-                    dict set marks $mark $at
-                }
-                default {set at [expr {$at + [layout_advance $item]}]}
+# TRACKS
+# A channel's tracks are Metal1 rows at the track pitch, each entry a list of nets that share
+# one, or {twist a b ?SPAN?}, two rows SPAN pitches apart that a and b swap at x = 0: a crosses
+# on Metal1 and b under it on poly. A crossing pair sees the same neighbours on both sides that
+# way; a span of two keeps a pair that swings apart from coupling along its whole run.
+
+# Track heights: net -> {left right}. A net shares its track with its twin unless the twin
+# has one of its own.
+proc layout_levels {y levels} {
+    set heights {}
+    foreach level $levels {
+        if {[lindex $level 0] eq "twist"} {
+            set span [expr {[llength $level] > 3 ? [lindex $level 3] : 1}]
+            set upper [expr {$y + $span * $::layout(pitch)}]
+            dict set heights [lindex $level 1] [list $y $upper]
+            dict set heights [lindex $level 2] [list $upper $y]
+            set y $upper
+        } else {
+            foreach net $level {
+                set twin [layout_twin $net 1]
+                dict set heights $net [list $y $y]
+                if {[lsearch [concat {*}$levels] $twin] < 0} {dict set heights $twin [list $y $y]}
             }
         }
+        set y [expr {$y + $::layout(pitch)}]
     }
-    if {$marks eq $before} {return $marks}
-    return [layout_marks $rows $marks]
+    return $heights
 }
 
-proc layout_rows {plan} {
-    set rows {}
-    foreach row {n p} {
-        foreach side {left right} {
-            lappend rows [list [dict get $plan start] [concat [dict get $plan $row] [dict get $plan $side $row]]]
-        }
-    }
-    return $rows
+proc layout_height {heights net x} {
+    if {![dict exists $heights $net]} {error "net $net has no track"}
+    lindex [dict get $heights $net] [expr {$x > 0}]
 }
 
-proc layout_levels {tracks} {
-    set count 0
-    foreach entry $tracks {incr count [expr {[lindex $entry 0] eq "twist" ? 3 : 1}]}
-    return $count
-}
-
-proc layout_finger_max {items} {
-    set width 0
-    foreach item $items {
-        if {[llength $item] == 7} {set width [expr {max($width, [lindex $item 2] / double([lindex $item 4]))}]}
+# Tracks through their points {net x half}, half the Metal1 half width there
+proc layout_segments {heights points} {
+    foreach point $points {
+        lassign $point net x half
+        set y [layout_height $heights $net $x]
+        lassign [dict get $heights $net] left_y right_y
+        lappend spans($net,$y,[expr {$left_y != $right_y && $x > 0}]) [expr {$x - $half}] [expr {$x + $half}]
     }
-    return $width
-}
-
-# Row, channel and rail heights, the centre block hanging depth below the p row edge
-# above every track
-proc layout_frame {nitems pitems tracks depth} {
-    global layout layout_row_n layout_row_p
-    set nedge [expr {$layout(rail) + $layout(rail_gap) + $layout(pad)}]
-    set nconv [expr {$nedge + [layout_finger_max $nitems] + 0.22 + $layout(conv)}]
-    set bottom [expr {$nconv + $layout(track_clear)}]
-    set top [expr {$bottom + ([layout_levels $tracks] - 1) * $layout(track_pitch)}]
-    set rise [expr {$layout(conv) + 0.22 + [layout_finger_max $pitems]}]
-    set pedge [expr {$top + $layout(track_clear) + max($rise, $depth)}]
-    set pconv [expr {$pedge - $rise}]
-    set ceiling [expr {$pedge + $layout(pad) + $layout(rail_gap) + $layout(rail)}]
-    array set layout_row_n [list sense 1 edge $nedge rail vss rail_y [expr {$layout(rail) / 2.0}] \
-        conv_y $nconv pin_y 0 stubs {}]
-    array set layout_row_p [list sense -1 edge $pedge rail vdd rail_y [expr {$ceiling - $layout(rail) / 2.0}] \
-        conv_y $pconv pin_y $ceiling stubs {}]
-    return [list $bottom $ceiling]
-}
-
-# Channel from y0 upwards. A track entry lists the nets that share it. {twist a b} takes
-# three tracks, a low on the left and high on the right, b the other way, the middle one
-# empty. A pair that crosses the centre line sees the same neighbours on both sides that
-# way; two tracks of its own would leave each net with different ones.
-proc layout_channel {y0 tracks keepouts} {
-    global layout layout_row_n layout_row_p
-    set pitch $layout(track_pitch)
-    set d $layout(crossover)
-    set runs {}
-
-    # CROSSOVERS
-    foreach entry $tracks {
-        if {[lindex $entry 0] ne "twist"} {
-            foreach net $entry {array set level [list $net,left $y0 $net,right $y0]}
-            set y0 [expr {$y0 + $pitch}]
-            continue
-        }
-        lassign $entry - a b
-        set y1 [expr {$y0 + 2 * $pitch}]
-        array set level [list $a,left $y0 $a,right $y1 $b,left $y1 $b,right $y0]
-        layout_via -$d $y0 v h
-        layout_via $d $y1 v h
-        set ym [expr {$y0 + $pitch}]
-        layout_box m1 [expr {-$d - 0.105}] $y0 [expr {-$d + 0.105}] $ym
-        layout_box m1 [expr {-$d - 0.105}] [expr {$ym - 0.105}] [expr {$d + 0.105}] [expr {$ym + 0.105}]
-        layout_box m1 [expr {$d - 0.105}] $ym [expr {$d + 0.105}] $y1
-        layout_box m2 -0.1 [expr {$y0 - 0.1}] 0.1 [expr {$y1 + 0.1}]
-        lappend extent($a,$y0) [expr {-$d - 0.145}] [expr {-$d + 0.145}]
-        lappend extent($a,$y1) [expr {$d - 0.145}] [expr {$d + 0.145}]
-        lappend extent($b,$y0) -0.1 0.1
-        lappend extent($b,$y1) -0.1 0.1
-        foreach x [list -$d 0 $d] {lappend runs [list $a $x $y0 $y1]}
-        set y0 [expr {$y1 + $pitch}]
-    }
-
-    # STUBS
-    foreach stub [concat $layout_row_n(stubs) $layout_row_p(stubs)] {
-        lassign $stub net x y
-        set side [expr {$x < 0 ? "left" : "right"}]
-        if {![info exists level($net,$side)]} {error "net $net has no track"}
-        set yt $level($net,$side)
-        layout_box m1 [expr {$x - 0.105}] $y [expr {$x + 0.105}] $yt
-        layout_via $x $yt v h
-        lappend extent($net,$yt) [expr {$x - 0.145}] [expr {$x + 0.145}]
-        lappend runs [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
-    }
-
-    # TRACKS
-    # A track that only joins two stubs in one column is stretched to the Metal2 minimum area.
     set segments {}
-    foreach key [array names extent] {
-        lassign [split $key ,] net y
-        set xs [lsort -real $extent($key)]
-        set x1 [expr {min([lindex $xs 0], ([lindex $xs 0] + [lindex $xs end]) / 2.0 - 0.36)}]
-        set x2 [expr {max([lindex $xs end], ([lindex $xs 0] + [lindex $xs end]) / 2.0 + 0.36)}]
-        layout_box m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    foreach key [lsort [array names spans]] {
+        lassign [split $key ,] net y right
+        lassign [dict get $heights $net] left_y right_y
+        set xs [lsort -real $spans($key)]
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
+        if {$left_y != $right_y} {
+            set reach [expr {$left_y < $right_y ? 0.08 : -0.275}]
+            if {$right} {set x1 [expr {min($x1, -$reach)}]} else {set x2 [expr {max($x2, $reach)}]}
+            if {$left_y < $right_y && !$right} {layout_crossover $left_y $right_y}
+        }
+        set grow [expr {max(0, 0.6 - ($x2 - $x1)) / 2.0}]
+        set x1 [expr {$x1 - $grow}]
+        set x2 [expr {$x2 + $grow}]
+        layout_box m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+        foreach other $segments {
+            lassign $other onet oy ox1 ox2
+            if {$onet ne $net && $oy == $y && $x1 < $ox2 + 0.18 && $ox1 < $x2 + 0.18} {
+                error "tracks of $net and $onet meet at y = $y"
+            }
+        }
         lappend segments [list $net $y $x1 $x2]
     }
-
-    # SHORTS
-    set faults {}
-    foreach a $runs {
-        foreach b $runs {
-            lassign $a na xa ya1 ya2
-            lassign $b nb xb yb1 yb2
-            if {$na ne $nb && abs($xa - $xb) < $layout(stub_pitch) && $ya1 < $yb2 + 0.47 && $yb1 < $ya2 + 0.47} {
-                lappend faults [format "stubs of %s and %s meet at x = %.2f" $na $nb $xa]
-            }
-        }
-    }
-    foreach a $segments {
-        foreach b $segments {
-            lassign $a na ya a1 a2
-            lassign $b nb yb b1 b2
-            if {$na ne $nb && $ya == $yb && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {
-                lappend faults "tracks of $na and $nb meet"
-            }
-        }
-        foreach keepout $keepouts {
-            lassign $keepout x1 x2 y1
-            if {$ya > $y1 && $a1 < $x2 && $x1 < $a2} {lappend faults "track of $na runs under the centre"}
-        }
-    }
-    if {$faults ne {}} {error [join [lsort -unique $faults] \n]}
 }
 
-# Rails and taps
-proc layout_rails {x1 x2 y1 well} {
-    set r $::layout(rail)
-    layout_box nwell $x1 $well $x2 $y1
-    layout_label vss m1 $x1 0 $x2 $r
-    layout_box psubdiff [expr {$x1 + 0.2}] 0.25 [expr {$x2 - 0.2}] 0.55
-    layout_box psubdiffcont [expr {$x1 + 0.27}] 0.32 [expr {$x2 - 0.27}] 0.48
-    layout_label vdd m1 $x1 [expr {$y1 - $r}] $x2 $y1
-    layout_box nsubdiff [expr {$x1 + 0.24}] [expr {$y1 - 0.54}] [expr {$x2 - 0.24}] [expr {$y1 - 0.24}]
-    layout_box nsubdiffcont [expr {$x1 + 0.31}] [expr {$y1 - 0.47}] [expr {$x2 - 0.31}] [expr {$y1 - 0.31}]
+proc layout_crossover {lower upper} {
+    set mid [expr {($lower + $upper) / 2.0}]
+    layout_box m1 -0.08 [expr {$lower - 0.08}] 0.08 [expr {$upper + 0.08}]
+    foreach x {-0.355 0.355} y [list $upper $lower] {
+        layout_gate_contact $x $y v
+        layout_box poly [expr {$x - 0.065}] [expr {min($y, $mid) - 0.065}] [expr {$x + 0.065}] [expr {max($y, $mid) + 0.065}]
+    }
+    layout_box poly -0.355 [expr {$mid - 0.065}] 0.355 [expr {$mid + 0.065}]
 }
+
+# ROWS
+# A row from y0 up: vss rail, nMOS, channel, pMOS, vdd rail. Its blocks are {X COLUMNS},
+# drawn rightwards from X, or {mirror X COLUMNS}, drawn outwards from X on both sides of
+# x = 0, the left side under the first of the twin names. Columns alternate between contact
+# columns {t N P ?FEED?}, with the nets of the nMOS and pMOS contact, and gate columns
+# {g N P WN WP ?L?}, with the gate nets and widths of the nMOS and pMOS; two contact columns
+# in a row break the diffusion. A contact net - leaves the diffusion uncontacted. A feed ^NET,
+# _NET or |NET runs on Metal2 from the track up, down or both ways out of the row, over an
+# empty or supply contact; a pair of feeds holds one for each side, - for none. A gate _NET is contacted
+# under its nMOS and led to the lower edge.
+
+# One side of a block: columns {kind x n p feed wn wp l low} and diffusion {kind x1 x2 w}
+proc layout_side {items x0 sign twin columns_name devices_name} {
+    upvar $columns_name columns $devices_name devices
+    set at 0
+    set previous_l -1
+    set xs {}
+    foreach item $items {
+        set l [expr {[lindex $item 0] eq "g" ? ([llength $item] > 5 ? [lindex $item 5] : 0.13) : 0}]
+        if {$previous_l >= 0} {
+            set at [expr {$at + ($l == 0 && $previous_l == 0 ? 0.51 : 0.19 + ($l + $previous_l) / 2.0)}]
+        }
+        lappend xs $at
+        set previous_l $l
+    }
+    set count [llength $items]
+    set width {}
+    foreach item $items {
+        lassign $item kind n p wn wp
+        lappend width [expr {$kind eq "g" ? [list [expr {$n eq "" ? 0 : $wn}] [expr {$p eq "" ? 0 : $wp}]] : {0 0}}]
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        set x [expr {$x0 + $sign * [lindex $xs $i]}]
+        if {[lindex $item 0] eq "g"} {
+            lassign $item - n p wn wp
+            set l [expr {[llength $item] > 5 ? [lindex $item 5] : 0.13}]
+            foreach kind {n p} net [list $n $p] row {0 1} {
+                if {$net eq ""} continue
+                set w [lindex $width $i $row]
+                set ends {}
+                foreach side {-1 1} {
+                    set neighbour [lindex $width [expr {$i + 2 * $side}] $row]
+                    set reach [expr {$neighbour ne "" && $neighbour > 0 && $w > $neighbour ? 0.12 : 0.15}]
+                    lappend ends [expr {$x0 + $sign * ([lindex $xs [expr {$i + $side}]] + $side * $reach)}]
+                }
+                lappend devices [list $kind {*}[lsort -real $ends] $w]
+            }
+            lappend columns [list g $x [layout_twin $n $twin] [layout_twin $p $twin] {} $wn $wp $l 0]
+        } else {
+            lassign $item - n p feed
+            if {[llength $feed] == 2} {set feed [lindex $feed $twin]}
+            if {$feed eq "-"} {set feed {}}
+            set heights {}
+            set low 0
+            foreach row {0 1} {
+                set sizes {}
+                foreach side {-1 1} {
+                    set w [lindex $width [expr {$i + $side}] $row]
+                    if {$w ne "" && $w > 0} {lappend sizes $w}
+                }
+                lappend heights [expr {$sizes eq {} ? 0 : [tcl::mathfunc::min {*}$sizes]}]
+            }
+            foreach side {-1 1} {
+                if {[string index [lindex $items [expr {$i + $side}] 1] 0] eq "_"} {set low 1}
+            }
+            lappend columns [list t $x [layout_twin $n $twin] [layout_twin $p $twin] \
+                [layout_twin $feed $twin] {*}$heights 0 $low]
+        }
+    }
+}
+
+# Row from y0 between x1 and x2, the last one under the upper edge; returns its top, track
+# heights and track points
+proc layout_row {y0 x1 x2 last levels blocks} {
+    set columns {}
+    set devices {}
+    foreach block $blocks {
+        if {[lindex $block 0] eq "mirror"} {
+            lassign $block - x items
+            foreach sign {-1 1} twin {0 1} {layout_side $items [expr {$sign * $x}] $sign $twin columns devices}
+        } else {
+            lassign $block x items
+            layout_side $items $x 1 0 columns devices
+        }
+    }
+    foreach kind {n p} {set widest($kind) 0.49}
+    foreach device $devices {
+        lassign $device kind - - w
+        set widest($kind) [expr {max($widest($kind), $w)}]
+    }
+    set yn [expr {$y0 + 1.12}]
+    set low [expr {$yn + $widest(n) + 0.265}]
+    set heights [layout_levels $low $levels]
+    set high [expr {$low - $::layout(pitch)}]
+    dict for {net pair} $heights {set high [tcl::mathfunc::max $high {*}$pair]}
+    set yp [expr {$high + 0.265 + $widest(p)}]
+    set top [expr {$yp + 1.12}]
+    set ends [list $y0 [expr {$top + ($last ? 0 : $::layout(row_gap) / 2.0)}]]
+    if {$y0 > 0} {lset ends 0 [expr {$y0 - $::layout(row_gap) / 2.0}]}
+    set points {}
+
+    # DIFFUSION
+    foreach device $devices {
+        lassign $device kind xa xb w
+        if {$kind eq "n"} {layout_box ndiff $xa $yn $xb [expr {$yn + $w}]} else {layout_box pdiff $xa [expr {$yp - $w}] $xb $yp}
+    }
+
+    # GATES
+    foreach column $columns {
+        lassign $column kind x n p - wn wp l
+        if {$kind ne "g"} continue
+        set half [expr {$l / 2.0}]
+        if {[string index $n 0] eq "_"} {
+            set net [string range $n 1 end]
+            set y [expr {$yn - 0.22}]
+            layout_box poly [expr {$x - $half}] $y [expr {$x + $half}] [expr {$yn + $wn + 0.18}]
+            layout_gate_contact $x $y
+            layout_via $x $y h v
+            layout_box m1 [expr {$x - 0.225}] [expr {$y - 0.105}] [expr {$x + 0.225}] [expr {$y + 0.105}]
+            layout_riser $net $x $y $y0
+            set n {}
+        }
+        set spans {}
+        if {$n ne "" && $n eq $p} {
+            lappend spans $n [expr {$yn - 0.18}] [expr {$yp + 0.18}]
+        } else {
+            if {$n ne ""} {lappend spans $n [expr {$yn - 0.18}] [layout_height $heights $n $x]}
+            if {$p ne ""} {lappend spans $p [layout_height $heights $p $x] [expr {$yp + 0.18}]}
+        }
+        foreach {net ya yb} $spans {
+            set y [layout_height $heights $net $x]
+            layout_box poly [expr {$x - $half}] $ya [expr {$x + $half}] $yb
+            layout_gate_contact $x $y
+            lappend points [list $net $x 0.13]
+        }
+        if {[llength $spans] == 6 && [lindex $spans 5] - [lindex $spans 2] < 0.48} {error "gates $n and $p meet at x = $x"}
+    }
+
+    # CONTACTS
+    foreach column $columns {
+        lassign $column kind x n p feed hn hp - low
+        if {$kind ne "t"} continue
+        array unset reach
+        foreach net [list $n $p] h [list $hn $hp] sense {1 -1} edge [list $yn $yp] rail {vss vdd} {
+            if {$net in {"" -}} continue
+            set inner [expr {$edge + $sense * ($sense > 0 && $low ? 0.43 : 0.07)}]
+            set outer [expr {$edge + $sense * ($h - 0.07)}]
+            if {$sense * ($outer - $inner) < 0.155} {error "contact of $net at x = $x is too short"}
+            layout_box [expr {$sense > 0 ? "ndiffc" : "pdiffc"}] [expr {$x - 0.08}] $inner [expr {$x + 0.08}] $outer
+            if {$net eq $rail} {
+                layout_box m1 [expr {$x - 0.08}] [expr {$outer + $sense * 0.05}] [expr {$x + 0.08}] \
+                    [expr {$sense > 0 ? $y0 + 0.3 : $top - 0.3}]
+                continue
+            }
+            set start [expr {$inner - $sense * 0.05}]
+            set end [expr {$start + $sense * max(0.45, $sense * ($outer - $inner) + 0.1)}]
+            layout_box m1 [expr {$x - 0.105}] $start [expr {$x + 0.105}] $end
+            set via [expr {$end - $sense * 0.145}]
+            layout_via $x $via v v
+            lappend reach($net) $via
+        }
+        foreach net [list $n $p] {
+            if {[info exists reach($net)] && [dict exists $heights $net]} {
+                set y [layout_height $heights $net $x]
+                layout_via $x $y h v
+                lappend reach($net) $y
+                lappend points [list $net $x 0.145]
+            }
+        }
+        if {$feed ne ""} {
+            set net [string range $feed 1 end]
+            if {![info exists reach($net)]} {
+                set track [layout_height $heights $net $x]
+                layout_via $x $track h v
+                lappend reach($net) $track
+                lappend points [list $net $x 0.145]
+            }
+            foreach mark {_ ^} y $ends {
+                if {[string index $feed 0] ni [list $mark |]} continue
+                lappend reach($net) $y
+                if {$y == 0 || $y == $top} {layout_riser $net $x [expr {$y == 0 ? 1 : $y - 1}] $y}
+            }
+        }
+        foreach net [array names reach] {
+            set ys [lsort -real $reach($net)]
+            set ya [expr {[lindex $ys 0] - 0.145}]
+            set yb [expr {[lindex $ys end] + 0.145}]
+            set grow [expr {max(0, 0.73 - ($yb - $ya)) / 2.0}]
+            layout_box m2 [expr {$x - 0.1}] [expr {$ya - $grow}] [expr {$x + 0.1}] [expr {$yb + $grow}]
+        }
+        if {[llength [array names reach]] == 2 && ![catch {
+            set ya [layout_height $heights $n $x]
+            set yb [layout_height $heights $p $x]
+        }] && $yb - $ya < 0.5} {error "contacts of $n and $p meet at x = $x"}
+    }
+
+    # RAILS
+    layout_label vss m1 $x1 $y0 $x2 [expr {$y0 + 0.6}]
+    layout_box psubdiff [expr {$x1 + 0.2}] [expr {$y0 + 0.25}] [expr {$x2 - 0.2}] [expr {$y0 + 0.55}]
+    layout_box psubdiffcont [expr {$x1 + 0.27}] [expr {$y0 + 0.32}] [expr {$x2 - 0.27}] [expr {$y0 + 0.48}]
+    layout_rail $x1 $x2 $top [expr {$yp - $widest(p) - 0.31}]
+    list $top $heights $points
+}
+
+# Tracks of a row with its taps {NET X Y END ?LAYER?}: Metal2, or Metal3 from a stacked via,
+# from the track at X to height Y, ending in a via down (via), a pin (pin) or nothing (open)
+proc layout_tracks {heights points taps} {
+    foreach tap $taps {
+        lassign $tap net x y end layer
+        set track [layout_height $heights $net $x]
+        lappend points [list $net $x 0.145]
+        if {$layer eq "m3"} {layout_stack $x $track} else {layout_via $x $track h v}
+        if {$end eq "via"} {layout_via $x $y v v}
+        if {$end eq "pin"} {layout_riser $net $x $track $y} else {
+            layout_box [expr {$layer eq "m3" ? "m3" : "m2"}] [expr {$x - 0.1}] [expr {min($y, $track)}] \
+                [expr {$x + 0.1}] [expr {max($y, $track)}]
+        }
+    }
+    layout_segments $heights $points
+}
+
+# vdd rail and taps under the top edge, the n well from well up
+proc layout_rail {x1 x2 top well} {
+    layout_box nwell $x1 $well $x2 $top
+    layout_label vdd m1 $x1 [expr {$top - 0.6}] $x2 $top
+    layout_box nsubdiff [expr {$x1 + 0.24}] [expr {$top - 0.54}] [expr {$x2 - 0.24}] [expr {$top - 0.24}]
+    layout_box nsubdiffcont [expr {$x1 + 0.31}] [expr {$top - 0.47}] [expr {$x2 - 0.31}] [expr {$top - 0.31}]
+}
+
+# Supply straps on Metal2 at both ends, joining the rails at the heights given
+proc layout_straps {x1 x2 rails} {
+    foreach x [list [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] inward {1 -1} {
+        set offset 0
+        foreach {net ys} $rails {
+            set xs [expr {$x + $inward * $offset}]
+            set offset [expr {$offset + 0.6}]
+            layout_box m2 [expr {$xs - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$xs + 0.15}] [tcl::mathfunc::max {*}$ys]
+            foreach y $ys {layout_via $xs $y v v}
+        }
+    }
+}
+
+# New cell with its ports and pairs of twin nets
+proc layout_open {cell ports twins} {
+    cellname create $cell
+    load $cell
+    set ::layout(ports) $ports
+    set ::layout(twins) {}
+    foreach {a b} $twins {dict set ::layout(twins) $a $b; dict set ::layout(twins) $b $a}
+    set ::layout(flip) 1
+}
+
+proc layout_save {folder} {
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    writeall force
+    cd $here
+}
+
+# CENTRE BLOCK HELPERS
 
 # Centre block strip positions
 proc layout_strip {k} {expr {0.255 + 0.51 * $k}}
@@ -338,77 +439,17 @@ proc layout_bar {layer x1 x2 y half} {
     layout_box $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-# Poly contact with Metal1
-proc layout_gate_contact {x y} {
-    layout_box poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    layout_box polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    layout_box m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
-}
-
-# Cell from its plan: n and p hold the top side's devices, drawn outwards from start and
-# mirrored rightwards as their twins, left and right the devices of neither side further
-# out. The plan's centre procedure draws what lies within start and returns the areas that
-# no track may enter and the lower edge of the n well, or {} for the usual one.
-proc layout_cell {cell plan others folder} {
-    global layout layout_row_p
-    cellname create $cell
-    load $cell
-    set layout(ports) [dict get $plan ports]
-    set layout(twins) [dict get $plan twins]
-    set rows [layout_rows $plan]
-    foreach other $others {set rows [concat $rows [layout_rows $other]]}
-    set marks [layout_marks $rows]
-
-    # ROWS
-    foreach row {n p} {
-        set all($row) [concat [dict get $plan $row] [dict get $plan left $row] [dict get $plan right $row]]
-    }
-    set tracks [dict get $plan tracks]
-    lassign [layout_frame $all(n) $all(p) $tracks [dict get $plan depth]] channel height
-    set edges {}
-    foreach side {left right} twin {0 1} flip {-1 1} {
-        set layout(flip) $flip
-        set edge 0
-        foreach row {n p} {
-            set x [layout_items $row [dict get $plan $row] [dict get $plan start] $marks $twin]
-            set edge [expr {max($edge, [layout_items $row [dict get $plan $side $row] $x $marks])}]
-        }
-        lappend edges [expr {$flip * $edge}]
-    }
-
-    # CENTRE
-    lassign [[dict get $plan centre] [dict get $plan start] $layout_row_p(edge) $height] keepouts well
-    set layout(flip) 1
-
-    # CHANNEL AND RAILS
-    layout_channel $channel $tracks $keepouts
-    if {$well eq {}} {set well [expr {$channel + ([layout_levels $tracks] - 1) * $layout(track_pitch) + 0.3}]}
-    layout_rails {*}$edges $height $well
-
-    # SAVE
-    file mkdir $folder
-    set here [pwd]
-    cd $folder
-    writeall force
-    cd $here
-}
-
-# Straight Metal2 pin to the edge
-proc layout_riser {net x y edge} {
-    layout_box m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $edge
-    layout_label $net m2 [expr {$x - 0.1}] $edge [expr {$x + 0.1}] [expr {$edge + ($y > $edge ? 0.5 : -0.5)}]
-}
-
 # KAZRACE_ARBITER
-# The NAND latch hangs from the p row at the centre line: its pMOS in the row, its nMOS
+# The NAND latch hangs from the top rail at the centre line: its pMOS in the row, its nMOS
 # 0.92 um below and the main sampler's input pair under them. Each half carries its output
 # on Metal1 along one row of the channel between them to the gate contact of the other half
 # on the centre line, while its own gate contact sits on the other row, so that q and qb
 # meet only at those two contacts. The completion gates share the latch input's poly beside
-# the latch, so that each path end stays on its own side; c1_stack and c2_stack cross over.
+# the latch, so that each path end stays on its own side; c1_stack and c2_stack cross under
+# the pair. The rest sits in one row below, the sampler at the centre line under the pair.
 
-proc kazrace_arbiter_centre {pin top ceiling} {
-    global layout layout_row_p
+proc kazrace_arbiter_centre {pin top ceiling floor} {
+    global layout
     # lower edge of the latch pMOS, upper and lower edges of its nMOS, lower edge of the pair
     set pmos [expr {$top - 2.5}]
     set nmos [expr {$pmos - 0.92}]
@@ -416,6 +457,7 @@ proc kazrace_arbiter_centre {pin top ceiling} {
     set pair [expr {$base - 1.35}]
     set jumper [expr {$pmos + 0.95}]
     set rows [list [expr {$pmos - 0.22}] [expr {$nmos + 0.22}]]
+    set points {}
     foreach twin {0 1} flip {-1 1} {
         set layout(flip) $flip
         foreach net {q q_stack in_top c1_stack c2_stack drain_top} {set $net [layout_twin $net $twin]}
@@ -471,7 +513,12 @@ proc kazrace_arbiter_centre {pin top ceiling} {
         # SUPPLIES AND STACK
         foreach k {0 2 4} {layout_wire m1 $k [expr {$top - 0.96}] [expr {$ceiling - 0.3}]}
         foreach k {6 8} {layout_wire m1 $k [expr {$pmos + 0.58}] [expr {$ceiling - 0.3}]}
-        foreach k {5 7 9} {layout_wire m1 $k 0.3 [expr {$base + 0.96}]}
+        foreach k {5 7 9} {layout_wire m1 $k [expr {$base - 0.68}] [expr {$base + 0.96}]}
+        layout_box m1 [expr {[layout_strip 7] - 0.145}] [expr {$base - 0.955}] [expr {[layout_strip 7] + 0.145}] [expr {$base - 0.6}]
+        layout_bar m1 [expr {[layout_strip 5] - 0.08}] [expr {[layout_strip 9] + 0.08}] [expr {$base - 0.6}] 0.08
+        layout_stack [layout_strip 7] [expr {$base - 0.85}]
+        layout_box m3 [expr {[layout_strip 7] - 0.1}] 0.3 [expr {[layout_strip 7] + 0.1}] [expr {$base - 0.85}]
+        layout_stack [layout_strip 7] 0.3
         foreach k {0 2 4 6 8} {
             layout_wire m1 $k [expr {$base - 0.15}] [expr {$base + 0.96}]
             layout_via [layout_strip $k] [expr {$base - 0.15}] v h
@@ -482,205 +529,180 @@ proc kazrace_arbiter_centre {pin top ceiling} {
         foreach k {7 12} {layout_via [layout_strip $k] $jumper v h}
         layout_bar m2 [expr {[layout_strip 7] - 0.145}] [expr {[layout_strip 12] + 0.145}] $jumper 0.1
 
-        # STUBS
-        set stubs [list tail 0 $pair $drain_top 1 $pair $c2_stack 10 $base $c1_stack 11 $base both_b 12 $base]
-        foreach {net k y} $stubs {
-            lappend layout_row_p(stubs) [list $net [expr {$flip * [layout_strip $k]}] [expr {$y + 0.02}]]
+        # LINKS DOWN
+        # The pair's tail and drain leave on Metal2 for the row below, the stacks on Metal1
+        # for the crossing under the pair. The path end runs to the lower edge on Metal3, clear
+        # of both_b's Metal2 beside it, and the latch's sources reach the vss rail on Metal3.
+        foreach k {0 1} {
+            set x [layout_strip $k]
+            layout_via $x [expr {$pair + 0.165}] v v
+            layout_box m2 [expr {$x - 0.1}] $floor [expr {$x + 0.1}] [expr {$pair + 0.165}]
         }
-        lappend layout_row_p(stubs) [list $in_top [expr {$flip * $pin}] [expr {$base - 0.215}]]
+        foreach net [list $c2_stack $c1_stack] k {10 11} {
+            lappend points [list $net [expr {$flip * [layout_strip $k]}] 0.08 [expr {$base + 0.02}]]
+        }
+        layout_stack $pin [expr {$base - 0.135}]
+        layout_bar m1 [expr {$pin - 0.145}] [expr {$pin + 0.3}] [expr {$base - 0.135}] 0.105
+        layout_riser $in_top $pin [expr {$base - 0.135}] 0 m3
     }
     set layout(flip) 1
     layout_box ndiff -0.105 $pair 0.105 [expr {$pair + 1.0}]
-    set keepouts [list [list -0.92 0.92 [expr {$pair - 0.35}]] [list -7.0 7.0 [expr {$base - 0.45}]]]
-    list $keepouts [expr {$pmos - 0.46}]
+
+    # CROSSING
+    set heights [layout_levels [expr {$floor + 0.31}] {{twist c1_stack c2_stack}}]
+    foreach point $points {
+        lassign $point net x half y
+        layout_box m1 [expr {$x - 0.08}] [layout_height $heights $net $x] [expr {$x + 0.08}] $y
+    }
+    layout_segments $heights [lmap point $points {lrange $point 0 2}]
+    expr {$pmos - 0.46}
 }
 
-proc kazrace_arbiter_plan {} {
-    dict create ports {in_top in_bottom arbiter_clock main q qb vdd vss} twins {
-        in_top in_bottom in_bottom in_top q qb qb q q_stack qb_stack c1_stack c2_stack c2_stack c1_stack
-        drain_top drain_bottom sense_top sense_bottom sense_bottom sense_top
-        hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack main_dummy main
-    } start 6.8 centre kazrace_arbiter_centre depth 6.77 n {
-        {pin in_top}
-        {align pins}
-        {pin -}
-        {pin -}
-        {{xkn xkn_twin} nmos 0.5 0.13 1 {arbiter_clock vss} both_b}
-        {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} arbiter_clock}
-        {{xsnt xsnb} nmos 1.5 0.13 1 {sense_top drain_top} sense_bottom}
-        {{xhtn xhbn} nmos 1 0.13 1 {hold_top hold_top_stack} sense_top}
-        {{xhtm xhbm} nmos 1 0.13 1 {hold_top_stack vss} hold_bottom}
-        {{xodn xomn} nmos 1 0.13 1 {main_dummy vss} hold_top}
-    } p {
-        {pin -}
-        {align pins}
-        {pin arbiter_clock}
-        {pin main_dummy}
-        {{xkp xkp_twin} pmos 0.75 0.13 1 {arbiter_clock vdd} both_b}
-        {{xsdt xsdb} pmos 0.3 0.13 1 {drain_top vdd} arbiter_clock}
-        {{xsrt xsrb} pmos 0.3 0.13 1 {sense_top vdd} arbiter_clock}
-        {{xspt xspb} pmos 1 0.13 1 {sense_top vdd} sense_bottom}
-        {{xhtp xhbp} pmos 0.8 0.13 1 {hold_top vdd} sense_top}
-        {{xhtf xhbf} pmos 0.8 0.13 1 {hold_top vdd} hold_bottom}
-        {{xodp xomp} pmos 1.5 0.13 1 {main_dummy vdd} hold_top}
-    } left {n {} p {}} right {n {} p {}} tracks {
-        {hold_top_stack hold_bottom_stack} {main_dummy main} c1_stack {twist hold_top hold_bottom}
-        c2_stack {twist sense_top sense_bottom} {in_top in_bottom} arbiter_clock tail both_b
-        {drain_top drain_bottom}
-    }
+# Row below the latch, one side outwards from strip 0 under the pair
+proc kazrace_arbiter_row {} {
+    list {
+        arbiter_clock {drain_top main_dummy} {twist sense_top sense_bottom} {twist hold_top hold_bottom 2} both_b
+    } {{mirror 0.255 {
+        {t tail {} ^tail}
+        {g arbiter_clock {} 1.5 0}
+        {t vss {} ^drain_top}
+        {t drain_top vdd}
+        {g sense_bottom sense_bottom 1.5 1}
+        {t sense_top sense_top}
+        {g {} arbiter_clock 0 0.3}
+        {t {} vdd}
+        {g {} arbiter_clock 0 0.3}
+        {t {} drain_top}
+        {t vss vdd}
+        {g both_b both_b 0.5 0.75}
+        {t arbiter_clock arbiter_clock}
+        {t hold_top vdd}
+        {g sense_top sense_top 1 0.8}
+        {t - hold_top}
+        {g hold_bottom hold_bottom 1 0.8}
+        {t vss vdd}
+        {g hold_top hold_top 1 1.5}
+        {t main_dummy main_dummy}
+    }}}
 }
 
 proc kazrace_arbiter_draw {{folder build/layout}} {
-    layout_cell kazrace_arbiter [kazrace_arbiter_plan] [list [kazrace_shadow_plan]] $folder
+    global layout
+    layout_open kazrace_arbiter {in_top in_bottom arbiter_clock main q qb vdd vss} {
+        in_top in_bottom q qb q_stack qb_stack c1_stack c2_stack drain_top drain_bottom
+        sense_top sense_bottom hold_top hold_bottom hold_top_stack hold_bottom_stack main_dummy main
+    }
+    set edge 9.5
+    lassign [layout_row 0 -$edge $edge 0 {*}[kazrace_arbiter_row]] floor heights points
+    # the pair clear of the crossing's poly under it
+    set ceiling [expr {$floor + 8.71 + $layout(pitch)}]
+    set base [expr {$ceiling - 6.54}]
+
+    # PINS
+    set taps [list [list arbiter_clock -7.55 $ceiling pin] [list main 8.67 $ceiling pin]]
+    foreach x {-6.375 6.375} {lappend taps [list both_b $x [expr {$base + 0.165}] via]}
+    layout_tracks $heights $points $taps
+
+    # LATCH
+    set well [kazrace_arbiter_centre 6.8 [expr {$ceiling - 1.12}] $ceiling $floor]
+    layout_rail -$edge $edge $ceiling $well
+    layout_straps -$edge $edge [list vdd [list [expr {$floor - 0.3}] [expr {$ceiling - 0.3}]]]
+    layout_save $folder
 }
 
 # KAZRACE_SHADOW
-# The input pair sits at the bottom edge, its gates straight above the q and qb pins, q on
-# the left, so that the sampler's bottom side is drawn on the left. The chains run inwards,
-# so that each stage's output meets the next stage's gate loop.
+# The input pair sits at the lower edge, its gates straight above the q and qb pins, q on
+# the left, so that the sampler's bottom side is drawn on the left, and the sampler is mirrored
+# as in the arbiter. The settle chain runs out to the left from the completion gates on the
+# sampler's row, the done gate at its end beside the arbiter clock; the row above carries the
+# delay line from there back to the centre line, where shadow_clock drops to the sampler, and
+# the flag and output mux.
 
-proc kazrace_shadow_centre {pin top ceiling} {
-    global layout layout_row_n
-    set base $layout_row_n(edge)
-    set gate [expr {$base - 0.22}]
-    set ends [list [expr {$base + 0.43}] [expr {$base + 0.93}]]
-    foreach twin {0 1} flip {-1 1} {
-        set layout(flip) $flip
-        set x [layout_strip 3]
-        set drain [layout_twin drain_bottom $twin]
-
-        # INPUT PAIR
-        layout_poly 3 [expr {$gate - 0.15}] [expr {$base + 1.18}]
-        layout_fingers n 2.5 $base 1.0 [list [list tail {*}$ends] [list $drain {*}$ends]]
-        foreach net [list tail $drain] k {2.5 3.5} {
-            lappend layout_row_n(stubs) [list $net [expr {$flip * [layout_strip $k]}] [expr {$base + 0.98}]]
-        }
-
-        # GATE PIN
-        # Metal1 grows along the rail to its minimum area.
-        layout_gate_contact $x $gate
-        layout_via $x $gate h v
-        layout_bar m1 [expr {$x - 0.225}] [expr {$x + 0.225}] $gate 0.105
-        layout_riser [layout_twin q $twin] $x $gate 0
+proc kazrace_shadow_rows {} {
+    set sampler {mirror 0 {
+        {t {} {} ^shadow_clock}
+        {g {} {} 0 0}
+        {t tail drain_bottom}
+        {g shadow_clock shadow_clock 0.75 0.3}
+        {t vss vdd}
+        {g shadow_clock shadow_clock 0.75 0.3}
+        {t tail sense_bottom}
+        {g _q sense_top 1 1}
+        {t drain_bottom vdd}
+        {g sense_top {} 1.5 0}
+        {t sense_bottom {}}
+        {t hold_bottom vdd}
+        {g sense_bottom sense_bottom 1 0.8}
+        {t - hold_bottom}
+        {g hold_top hold_top 1 0.8}
+        {t vss vdd}
+        {g hold_bottom hold_bottom 1 1.5}
+        {t shadow shadow ^shadow}
+        {t decided decided}
+        {g sense_bottom sense_bottom 0.3 0.3}
+        {t - vdd}
+        {g sense_top sense_top 0.3 0.3}
+        {t vss decided}
+    }}
+    set settle {}
+    foreach {first input output last l} {
+        settle1 decided settle1 settle2 0.13 settle3 settle2 settle3 settle4 0.13
+        settle5 settle4 settle5 settle6 0.3 settle7 settle6 settle7 settle8 0.3
+    } {
+        lappend settle [list t $first $first] [list g $input $input 0.3 0.45 $l] {t vss vdd} \
+            [list g $output $output 0.3 0.45 $l] [list t $last $last]
     }
-    set layout(flip) 1
-    list {} {}
-}
-
-proc kazrace_shadow_plan {} {
-    dict create ports {arbiter_clock q qb main shadow flag response done vdd vss} twins {
-        q qb qb q drain_top drain_bottom drain_bottom drain_top sense_top sense_bottom sense_bottom sense_top
-        hold_top hold_bottom hold_bottom hold_top hold_top_stack hold_bottom_stack
-        hold_bottom_stack hold_top_stack shadow_b shadow shadow shadow_b e1_stack e2_stack
-    } start 2.6 centre kazrace_shadow_centre depth 0 n {
-        {{xstail xstail_twin} nmos 1.5 0.13 1 {tail vss} shadow_clock}
-        {{xsnb xsnt} nmos 1.5 0.13 1 {sense_bottom drain_bottom} sense_top}
-        {align pins}
-        {pin arbiter_clock}
-        {pin {- main}}
-        {align sampler}
-        {{xhbn xhtn} nmos 1 0.13 1 {hold_bottom hold_bottom_stack} sense_bottom}
-        {{xhbm xhtm} nmos 1 0.13 1 {hold_bottom_stack vss} hold_top}
-        {{xosn xobn} nmos 1 0.13 1 {shadow vss} hold_bottom}
-        {align decision}
-        {{xe1nt xe2nb} nmos 0.3 0.13 1 {decided e1_stack} sense_top}
-        {{xe1nb xe2nt} nmos 0.3 0.13 1 {vss e1_stack} sense_bottom}
-        {{xd6n xd6n_twin} nmos 0.5 0.13 1 {shadow_clock vss} delay5}
-    } p {
-        {{xsdb xsdt} pmos 0.3 0.13 1 {vdd drain_bottom} shadow_clock}
-        {{xsrb xsrt} pmos 0.3 0.13 1 {sense_bottom vdd} shadow_clock}
-        {{xspb xspt} pmos 1 0.13 1 {sense_bottom vdd} sense_top}
-        {align pins}
-        {align sampler}
-        {{xhbp xhtp} pmos 0.8 0.13 1 {hold_bottom vdd} sense_bottom}
-        {{xhbf xhtf} pmos 0.8 0.13 1 {hold_bottom vdd} hold_top}
-        {{xosp xobp} pmos 1.5 0.13 1 {shadow vdd} hold_bottom}
-        {pin shadow}
-        {align decision}
-        {{xe1pt xe2pb} pmos 0.3 0.13 1 {decided vdd} sense_top}
-        {{xe1pb xe2pt} pmos 0.3 0.13 1 {decided vdd} sense_bottom}
-        {{xd6p xd6p_twin} pmos 0.75 0.13 1 {shadow_clock vdd} delay5}
-    } left {
-        n {
-            {xdn1 nmos 0.45 0.13 1 {done_b done_stack} arbiter_clock}
-            {xdn2 nmos 0.45 0.13 1 {done_stack vss} settle8}
-            {xdon nmos 0.5 0.13 1 {done vss} done_b}
-            {pin -}
-            {xw8n nmos 0.3 0.3 1 {settle8 vss} settle7}
-            {xw7n nmos 0.3 0.3 1 {settle7 vss} settle6}
-            {xw6n nmos 0.3 0.3 1 {settle6 vss} settle5}
-            {xw5n nmos 0.3 0.3 1 {settle5 vss} settle4}
-            {xw4n nmos 0.3 0.13 1 {settle4 vss} settle3}
-            {xw3n nmos 0.3 0.13 1 {settle3 vss} settle2}
-            {xw2n nmos 0.3 0.13 1 {settle2 vss} settle1}
-            {xw1n nmos 0.3 0.13 1 {settle1 vss} decided}
-            {xd5n nmos 0.3 0.13 1 {delay5 vss} delay4}
-            {xd4n nmos 0.3 0.3 1 {delay4 vss} delay3}
-            {xd3n nmos 0.3 0.3 1 {delay3 vss} delay2}
-            {xd2n nmos 0.3 0.3 1 {delay2 vss} delay1}
-            {xd1n nmos 0.3 0.3 1 {delay1 vss} arbiter_clock}
-        }
-        p {
-            {xdp1 pmos 0.45 0.13 1 {done_b vdd} arbiter_clock}
-            {xdp2 pmos 0.45 0.13 1 {done_b vdd} settle8}
-            {xdop pmos 0.75 0.13 1 {done vdd} done_b}
-            {pin done}
-            {xw8p pmos 0.45 0.3 1 {settle8 vdd} settle7}
-            {xw7p pmos 0.45 0.3 1 {settle7 vdd} settle6}
-            {xw6p pmos 0.45 0.3 1 {settle6 vdd} settle5}
-            {xw5p pmos 0.45 0.3 1 {settle5 vdd} settle4}
-            {xw4p pmos 0.45 0.13 1 {settle4 vdd} settle3}
-            {xw3p pmos 0.45 0.13 1 {settle3 vdd} settle2}
-            {xw2p pmos 0.45 0.13 1 {settle2 vdd} settle1}
-            {xw1p pmos 0.45 0.13 1 {settle1 vdd} decided}
-            {xd5p pmos 0.45 0.13 1 {delay5 vdd} delay4}
-            {xd4p pmos 0.45 0.3 1 {delay4 vdd} delay3}
-            {xd3p pmos 0.45 0.3 1 {delay3 vdd} delay2}
-            {xd2p pmos 0.45 0.3 1 {delay2 vdd} delay1}
-            {xd1p pmos 0.45 0.3 1 {delay1 vdd} arbiter_clock}
-        }
-    } right {
-        n {
-            {xmbn nmos 0.3 0.13 1 {main_b vss} main}
-            {xfn1 nmos 0.6 0.13 1 {flag flag_true} main}
-            {xfn2 nmos 0.6 0.13 1 {flag_true vss} shadow}
-            {xfn3 nmos 0.6 0.13 1 {flag flag_false} shadow_b}
-            {xfn4 nmos 0.6 0.13 1 {flag_false vss} main_b}
-            {xfbn nmos 0.6 0.13 1 {flag_b vss} flag}
-            {pin -}
-            {xrn1 nmos 1.2 0.13 1 {response_b response_shadow} flag}
-            {xrn2 nmos 1.2 0.13 1 {response_shadow vss} shadow}
-            {xrn3 nmos 1.2 0.13 1 {response_b response_main} flag_b}
-            {xrn4 nmos 1.2 0.13 1 {response_main vss} main}
-            {xron nmos 0.5 0.13 1 {response vss} response_b}
-            {pin -}
-        }
-        p {
-            {xmbp pmos 0.45 0.13 1 {main_b vdd} main}
-            {xfp1 pmos 0.9 0.13 1 {flag_pull vdd} main}
-            {xfp2 pmos 0.9 0.13 1 {flag_pull vdd} shadow}
-            {xfp4 pmos 0.9 0.13 1 {flag flag_pull} shadow_b}
-            {xfp3 pmos 0.9 0.13 1 {flag flag_pull} main_b}
-            {xfbp pmos 0.9 0.13 1 {flag_b vdd} flag}
-            {pin flag}
-            {xrp1 pmos 1.8 0.13 1 {response_pull vdd} flag}
-            {xrp2 pmos 1.8 0.13 1 {response_pull vdd} shadow}
-            {xrp3 pmos 1.8 0.13 1 {response_b response_pull} flag_b}
-            {xrp4 pmos 1.8 0.13 1 {response_b response_pull} main}
-            {xrop pmos 0.75 0.13 1 {response vdd} response_b}
-            {pin response}
-        }
-    } tracks {
-        {tail done_stack flag_true response_shadow}
-        {hold_top_stack hold_bottom_stack e1_stack e2_stack flag_false response_main}
-        {drain_top drain_bottom delay1 delay2 delay3 delay4 settle1 settle2 settle3 settle4 settle5 settle6 settle7}
-        {twist hold_top hold_bottom} main {twist sense_top sense_bottom} decided
-        shadow_clock delay5 arbiter_clock {settle8 main_b} {done_b flag_b} {done response_b}
-        shadow_b shadow flag response
-        {flag_pull response_pull}
+    lappend settle {t vss done_b} {g settle8 settle8 0.45 0.45} {t - vdd} \
+        {g arbiter_clock arbiter_clock 0.45 0.45} {t done_b done_b ^done_b} {t {} {} |arbiter_clock}
+    set delay {
+        {t done done ^done} {g done_b done_b 0.5 0.75} {t vss vdd} {t {} {} _done_b} {t {} {} _arbiter_clock}
+        {t delay1 delay1} {g arbiter_clock arbiter_clock 0.3 0.45 0.3} {t vss vdd} {g delay1 delay1 0.3 0.45 0.3} {t delay2 delay2}
+        {t delay3 delay3} {g delay2 delay2 0.3 0.45 0.3} {t vss vdd} {g delay3 delay3 0.3 0.45 0.3} {t delay4 delay4}
+        {t delay5 delay5} {g delay4 delay4 0.3 0.45} {t vss vdd} {g delay5 delay5 0.5 0.75} {t shadow_clock shadow_clock}
+        {g delay5 delay5 0.5 0.75} {t vss vdd}
     }
+    set flag {
+        {t vss vdd} {g main main 0.3 0.45} {t main_b main_b}
+        {t vss flag_pull} {g shadow shadow 0.6 0.9} {t - vdd} {g main main 0.6 0.9} {t flag flag_pull}
+        {g shadow_b shadow_b 0.6 0.9} {t - flag} {g main_b main_b 0.6 0.9} {t vss flag_pull}
+        {t {} {} _shadow_b}
+        {t vss vdd ^flag} {g flag flag 0.6 0.9} {t flag_b flag_b}
+        {t vss response_pull} {g shadow shadow 1.2 1.8} {t - vdd} {g flag flag 1.2 1.8} {t response_b response_pull}
+        {g flag_b flag_b 1.2 1.8} {t - response_b} {g main main 1.2 1.8} {t vss response_pull}
+        {t {} {}}
+        {t vss vdd} {g response_b response_b 0.5 0.75} {t response response ^response}
+    }
+    list [list {
+        {tail settle1 settle3 settle5 settle7 arbiter_clock} {shadow_clock settle2 settle4 settle6 settle8}
+        {drain_bottom done_b} {twist sense_bottom sense_top} {twist hold_bottom hold_top 2} decided
+    } [list $sampler [list -15.88 $settle]]] [list {
+        {done_b delay1 delay3 delay5 main_b flag_b} {delay2 delay4 shadow_clock shadow_b response_b}
+        {arbiter_clock flag} main shadow {flag_pull response_pull}
+    } [list [list -9.08 $delay] [list 1.02 $flag]]]
 }
 
 proc kazrace_shadow_draw {{folder build/layout}} {
-    layout_cell kazrace_shadow [kazrace_shadow_plan] [list [kazrace_arbiter_plan]] $folder
+    global layout
+    layout_open kazrace_shadow {arbiter_clock q qb main shadow flag response done vdd vss} {
+        q qb drain_bottom drain_top sense_bottom sense_top hold_bottom hold_top
+        hold_bottom_stack hold_top_stack shadow shadow_b e2_stack e1_stack
+    }
+    lassign {-17.3 11.3} x1 x2
+    lassign [kazrace_shadow_rows] sampler above
+    lassign [layout_row 0 $x1 $x2 0 {*}$sampler] middle heights points
+    layout_tracks $heights $points {}
+    set y0 [expr {$middle + $layout(row_gap)}]
+    lassign [layout_row $y0 $x1 $x2 1 {*}$above] top heights points
+
+    # SHADOW
+    # shadow leaves the sampler's left side on Metal3, over the delay line, for its pin and the
+    # flag gates.
+    set over [expr {$top - 0.3}]
+    layout_tracks $heights $points [list [list shadow_clock 0 [expr {$y0 - 0.15}] open] \
+        [list main 8.67 0 pin] [list shadow 0.5 $over open m3]]
+    layout_via2 -4.59 $middle
+    layout_riser shadow -4.59 $middle $top m3
+    layout_box m3 -4.69 [expr {$over - 0.1}] 0.6 [expr {$over + 0.1}]
+    layout_straps $x1 $x2 [list vss [list 0.3 [expr {$y0 + 0.3}]] vdd [list [expr {$middle - 0.3}] [expr {$top - 0.3}]]]
+    layout_save $folder
 }
