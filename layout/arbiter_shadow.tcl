@@ -154,8 +154,8 @@ proc layout_crossover {lower upper} {
 # under its nMOS and led to the lower edge.
 
 # One side of a block: columns {kind x n p feed wn wp l low} and diffusion {kind x1 x2 w}
-proc layout_side {items x0 sign twin columns_name devices_name} {
-    upvar $columns_name columns $devices_name devices
+# Column offsets from the first column
+proc layout_offsets {items} {
     set at 0
     set previous_l -1
     set xs {}
@@ -167,6 +167,12 @@ proc layout_side {items x0 sign twin columns_name devices_name} {
         lappend xs $at
         set previous_l $l
     }
+    return $xs
+}
+
+proc layout_side {items x0 sign twin columns_name devices_name} {
+    upvar $columns_name columns $devices_name devices
+    set xs [layout_offsets $items]
     set count [llength $items]
     set width {}
     foreach item $items {
@@ -599,9 +605,14 @@ proc kazrace_arbiter_draw {{folder build/layout}} {
     set base [expr {$ceiling - 6.54}]
 
     # PINS
-    set taps [list [list arbiter_clock -7.55 $ceiling pin] [list main 8.67 $ceiling pin]]
+    # main rises where the clock rises on the other side, so that both path ends see alike,
+    # and turns out to its pin over the rail.
+    set turn [expr {$ceiling - 0.4}]
+    set taps [list [list arbiter_clock -7.55 $ceiling pin] [list main 7.55 $turn open]]
     foreach x {-6.375 6.375} {lappend taps [list both_b $x [expr {$base + 0.165}] via]}
     layout_tracks $heights $points $taps
+    layout_box m2 7.45 [expr {$turn - 0.1}] 8.77 [expr {$turn + 0.1}]
+    layout_riser main 8.67 $turn $ceiling
 
     # LATCH
     set well [kazrace_arbiter_centre 6.8 [expr {$ceiling - 1.12}] $ceiling $floor]
@@ -652,10 +663,11 @@ proc kazrace_shadow_rows {} {
         lappend settle [list t $first $first] [list g $input $input 0.3 0.45 $l] {t vss vdd} \
             [list g $output $output 0.3 0.45 $l] [list t $last $last]
     }
-    lappend settle {t vss done_b} {g settle8 settle8 0.45 0.45} {t - vdd} \
-        {g arbiter_clock arbiter_clock 0.45 0.45} {t done_b done_b ^done_b} {t {} {} |arbiter_clock}
+    lappend settle {t done done ^done} {g done_b done_b 0.5 0.75} {t vss vdd} \
+        {t vss done_b} {g settle8 settle8 0.45 0.45} {t - vdd} \
+        {g arbiter_clock arbiter_clock 0.45 0.45} {t done_b done_b} {t {} {}} {t {} {} |arbiter_clock}
     set delay {
-        {t done done ^done} {g done_b done_b 0.5 0.75} {t vss vdd} {t {} {} _done_b} {t {} {} _arbiter_clock}
+        {t {} {} _arbiter_clock}
         {t delay1 delay1} {g arbiter_clock arbiter_clock 0.3 0.45 0.3} {t vss vdd} {g delay1 delay1 0.3 0.45 0.3} {t delay2 delay2}
         {t delay3 delay3} {g delay2 delay2 0.3 0.45 0.3} {t vss vdd} {g delay3 delay3 0.3 0.45 0.3} {t delay4 delay4}
         {t delay5 delay5} {g delay4 delay4 0.3 0.45} {t vss vdd} {g delay5 delay5 0.5 0.75} {t shadow_clock shadow_clock}
@@ -674,11 +686,11 @@ proc kazrace_shadow_rows {} {
     }
     list [list {
         {tail settle1 settle3 settle5 settle7 arbiter_clock} {shadow_clock settle2 settle4 settle6 settle8}
-        {drain_bottom done_b} {twist sense_bottom sense_top} {twist hold_bottom hold_top 2} decided
-    } [list $sampler [list -15.88 $settle]]] [list {
-        {done_b delay1 delay3 delay5 main_b flag_b} {delay2 delay4 shadow_clock shadow_b response_b}
+        {drain_bottom done_b} {twist sense_bottom sense_top 2} {twist hold_bottom hold_top 2} decided
+    } [list $sampler [list [expr {-7.55 - [lindex [layout_offsets $settle] end]}] $settle]]] [list {
+        {delay1 delay3 delay5 main_b flag_b} {delay2 delay4 shadow_clock shadow_b response_b}
         {arbiter_clock flag} main shadow {flag_pull response_pull}
-    } [list [list -9.08 $delay] [list 1.02 $flag]]]
+    } [list [list -7.55 $delay] [list 1.02 $flag]]]
 }
 
 proc kazrace_shadow_draw {{folder build/layout}} {
@@ -687,7 +699,7 @@ proc kazrace_shadow_draw {{folder build/layout}} {
         q qb drain_bottom drain_top sense_bottom sense_top hold_bottom hold_top
         hold_bottom_stack hold_top_stack shadow shadow_b e2_stack e1_stack
     }
-    lassign {-17.3 11.3} x1 x2
+    lassign {-18.8 11.3} x1 x2
     lassign [kazrace_shadow_rows] sampler above
     lassign [layout_row 0 $x1 $x2 0 {*}$sampler] middle heights points
     layout_tracks $heights $points {}
@@ -702,6 +714,9 @@ proc kazrace_shadow_draw {{folder build/layout}} {
         [list main 8.67 0 pin] [list shadow 0.5 $over open m3]]
     layout_via2 -4.59 $middle
     layout_riser shadow -4.59 $middle $top m3
+    lassign [lindex $sampler 1 1] start settle
+    set column [lsearch -index 1 $settle done]
+    layout_riser done [expr {$start + [lindex [layout_offsets $settle] $column]}] $middle $top
     layout_box m3 -4.69 [expr {$over - 0.1}] 0.6 [expr {$over + 0.1}]
     layout_straps $x1 $x2 [list vss [list 0.3 [expr {$y0 + 0.3}]] vdd [list [expr {$middle - 0.3}] [expr {$top - 0.3}]]]
     layout_save $folder
