@@ -24,6 +24,10 @@ cflag flag_core 0 1f
 cdone done 0 1.5f
 
 .option method=gear reltol=1e-4
+* The capacitor nodes of the injector units float behind their open switches, held only by
+* leakage, and at ss, 1.08 V, -40 C the operating point fails on them. A 1e12 ohm shunt on
+* every node (at most 1.1 pA) gives them a path.
+.option rshunt=1e12
 
 * PREVIOUS DECISION
 * Both samplers start from 0, off the hold latches' balance point.

@@ -80,50 +80,72 @@ proc tap_rail {kind x1 x2 y} {
     rect metal1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
 }
 
-# INJECTOR UNIT ROW
-# Rows are the same cell twice. In the lower row the top side holds the even columns and bits 0 to
-# 3, in the upper row the bottom side does, and the other side's bit 4 fills the odd columns, so that
-# every bit of each side is centred on x = 0 and the two rows swap sides. Every unit is drawn alike,
-# not mirrored, so that each capacitor node has the same neighbours. The switch gate line is led
-# down between two capacitors.
-# The node buses run over the switch rows with a vss line between them, so that no race node faces
-# the other, and the capacitor node stays short.
+# INJECTOR UNIT ROWS
+# Each row holds the units of one side, so that neither path end runs beside the other. A side's
+# units fill two rows, the first with bits 0 and 1 and half of each other bit, the second with the
+# other halves. Every bit is centred on x = 0, and the right half of a row is the left half
+# mirrored, so that both path ends cross the rows alike. The node bus runs on Metal2 between the
+# switches. The code buses lie beyond the switches, drawn with the core since each reaches out to
+# its side's drivers only as far as its units; bit 0, the shortest, runs nearest the node bus.
 set pitch 1.62
-set columns 16
-set edge [expr {$columns * $pitch + 6.8}]
+set columns 9
+set row_edge [expr {($columns + 0.5) * $pitch}]
 set cap_size 0.25
 # the generator's contacts for a gate under 0.3 um: gate contacts from 0.29 um off centre, source
 # and drain contacts reaching 0.475 um out
 set cap_geometry {pad 0.29 outer 0.475}
-set row_height 9.3
-set unit_y {vss 0.17 cap 2.33 nmos 3.6 shield 4.265 pmos 4.93 well 4.25 vdd 8.305}
+set unit_y {vss 0.17 cap 2.33 nmos 3.6 node 4.265 pmos 4.93 well 4.25 vdd 8.305}
+# bits by distance from the centre column, - a dummy
+set row_bits {first {0 4 4 3 3 1 4 4 2 -} second {- 4 4 3 3 2 4 4 - -}}
 
-proc unit_bit {column} {
-    set distance [expr {abs($column)}]
-    if {$distance == $::columns} { return dummy }
-    if {$distance % 2} { return {other 4} }
-    if {$distance == 0} { return {own 0} }
-    if {$distance == 8} { return {own 1} }
-    if {$distance in {4 12}} { return {own 2} }
-    return {own 3}
-}
-
-proc code_bus {bus owner bit} {
+proc code_bus {bus bit} {
     global unit_y
-    set track [expr {$owner eq "own" ? $bit : 4}]
     if {$bus eq "true"} {
-        return [expr {[dict get $unit_y nmos] - 1.2 - 0.42 * $track}]
+        return [expr {[dict get $unit_y nmos] - 1.2 - 0.42 * $bit}]
     }
-    return [expr {[dict get $unit_y pmos] + 1.2 + 0.42 * $track}]
+    return [expr {[dict get $unit_y pmos] + 1.2 + 0.42 * $bit}]
 }
 
-proc node_bus {owner} {
-    global unit_y
-    return [dict get $unit_y [expr {$owner eq "own" ? "nmos" : "pmos"}]]
+# Two neighbours of one bit face each other with their drains, which meet between them, and share
+# the lead to their code bus; any other unit faces outward. The facing of a row's units by their
+# distance from the centre column: 1 for the nearer unit of a pair, -1 for the farther, 0 alone.
+proc unit_faces {row} {
+    set bits [dict get $::row_bits $row]
+    set faces {}
+    foreach bit $bits next [lrange $bits 1 end] distance [lsearch -all $bits *] {
+        if {[lindex $faces end] == 1} {
+            lappend faces -1
+        } else {
+            lappend faces [expr {$distance > 0 && $bit ne "-" && $bit eq $next}]
+        }
+    }
+    return $faces
 }
 
-proc unit_row {} {
-    global pitch columns edge cap_size cap_geometry unit_y driver_pins
+# Side of the unit's drain: 1 right, -1 left
+proc unit_side {row column} {
+    set side [expr {[lindex [unit_faces $row] [expr {abs($column)}]] < 0 ? -1 : 1}]
+    return [expr {$column < 0 ? -$side : $side}]
+}
+
+# Distance from x = 0 that a code bus must reach to take all the vias of its bit
+proc code_reach {row bus bit} {
+    global pitch
+    set reach 0
+    foreach unit [dict get $::row_bits $row] distance [lsearch -all [dict get $::row_bits $row] *] {
+        if {$unit ne $bit} continue
+        set x [expr {$distance * $pitch + ($bus eq "true" ? [unit_side $row $distance] * $pitch / 2.0 : 0)}]
+        set reach [expr {max($reach, $x + 0.145)}]
+    }
+    return $reach
+}
+
+proc row_has {row bit} {
+    return [expr {$bit in [dict get $::row_bits $row]}]
+}
+
+proc unit_row {row} {
+    global pitch columns row_edge cap_size cap_geometry unit_y row_bits
     dict with unit_y {}
     set nmos_cell [device sg13_lv_nmos 0.3 0.13]
     set pmos_cell [device sg13_lv_pmos 0.3 0.13]
@@ -132,16 +154,19 @@ proc unit_row {} {
     set cap_outer [dict get $cap_geometry outer]
     set cap_top [expr {$cap + $cap_pad}]
 
-    tap_rail vss -$edge $edge $vss
-    tap_rail vdd -$edge $edge $vdd
-    rect nwell -$edge $well $edge $vdd
+    tap_rail vss -$row_edge $row_edge $vss
+    tap_rail vdd -$row_edge $row_edge $vdd
+    rect nwell -$row_edge $well $row_edge $vdd
 
+    set node_end 0
     for {set column -$columns} {$column <= $columns} {incr column} {
         set x [expr {$column * $pitch}]
-        set bit [unit_bit $column]
-        place $nmos_cell $x $nmos
-        place $pmos_cell $x $pmos
-        place $cap_cell $x $cap
+        set s [unit_side $row $column]
+        set bit [lindex [dict get $row_bits $row] [expr {abs($column)}]]
+        set orient [expr {$s < 0 ? "h" : 0}]
+        place $nmos_cell $x $nmos $orient
+        place $pmos_cell $x $pmos $orient
+        place $cap_cell $x $cap $orient
 
         # capacitor source and drain to vss, unused gate contact made large enough
         foreach side {-1 1} {
@@ -153,60 +178,54 @@ proc unit_row {} {
         rect metal1 [expr {$x - 0.16}] [expr {$nmos + 0.29}] [expr {$x + 0.16}] [expr {$nmos + 0.575}]
         rect metal1 [expr {$x - 0.16}] [expr {$pmos - 0.575}] [expr {$x + 0.16}] [expr {$pmos - 0.29}]
 
-        if {$bit eq "dummy"} {
+        if {$bit eq "-"} {
             # every terminal on its own rail, tied on the outer side
             rect metal1 [expr {$x - 0.385}] [expr {$nmos - 0.08}] [expr {$x + 0.385}] [expr {$nmos + 0.575}]
-            rect metal1 [expr {$x + $cap_outer - 0.16}] [expr {$cap + 0.08}] [expr {$x + 0.5}] [expr {$nmos + 0.08}]
-            rect metal1 [expr {$x - 0.13}] $cap_top [expr {$x + 0.5}] [expr {$cap_top + 0.16}]
-            rect metal1 [expr {$x - 0.13}] [expr {$nmos - 0.45}] [expr {$x + 0.5}] [expr {$nmos - 0.29}]
+            rect metal1 [expr {$x + $s * ($cap_outer - 0.16)}] [expr {$cap + 0.08}] [expr {$x + $s * 0.5}] [expr {$nmos + 0.08}]
+            rect metal1 [expr {$x - $s * 0.13}] $cap_top [expr {$x + $s * 0.5}] [expr {$cap_top + 0.16}]
+            rect metal1 [expr {$x - $s * 0.13}] [expr {$nmos - 0.45}] [expr {$x + $s * 0.5}] [expr {$nmos - 0.29}]
             rect metal1 [expr {$x - 0.5}] [expr {$pmos - 0.08}] [expr {$x - 0.34}] $vdd
             rect metal1 [expr {$x + 0.34}] [expr {$pmos - 0.08}] [expr {$x + 0.5}] $vdd
             wire metal1 $x [expr {$pmos + 0.29}] $x $vdd
             continue
         }
-        lassign $bit owner number
 
         # capacitor node from the capacitor gate up both switch sources
-        rect metal1 [expr {$x - 0.5}] $cap_top [expr {$x - 0.34}] [expr {$pmos + 0.08}]
-        rect metal1 [expr {$x - 0.5}] $cap_top [expr {$x + 0.13}] [expr {$cap_top + 0.16}]
+        rect metal1 [expr {$x - $s * 0.5}] $cap_top [expr {$x - $s * 0.34}] [expr {$pmos + 0.08}]
+        rect metal1 [expr {$x - $s * 0.5}] $cap_top [expr {$x + $s * 0.13}] [expr {$cap_top + 0.16}]
 
-        # node between the switch drains, onto its bus over one of them
-        rect metal1 [expr {$x + 0.34}] [expr {$nmos - 0.08}] [expr {$x + 0.5}] [expr {$pmos + 0.08}]
-        via 1 [expr {$x + 0.255}] [node_bus $owner] h h
+        # node from both switch drains onto the bus, a pair's midway between its units
+        if {[lindex [unit_faces $row] [expr {abs($column)}]]} {
+            set drain [expr {$x + $s * $pitch / 2.0}]
+            set landing $drain
+            foreach y [list $nmos $pmos] {
+                rect metal1 [expr {$x + $s * 0.34}] [expr {$y - 0.08}] $drain [expr {$y + 0.08}]
+            }
+        } else {
+            set drain [expr {$x + $s * 0.42}]
+            set landing [expr {$x + $s * 0.445}]
+        }
+        wire metal1 $drain [expr {$nmos - 0.08}] $drain [expr {$pmos + 0.08}]
+        via 1 $landing $node v h
+        set node_end [expr {max($node_end, abs($landing) + 0.145)}]
 
-        # switch gates onto their code buses, the nMOS one led aside below the switch
-        set low [code_bus true $owner $number]
-        set high [code_bus complement $owner $number]
-        set out [expr {$x + $pitch / 2.0}]
-        rect metal1 [expr {$x - 0.13}] [expr {$nmos - 0.45}] [expr {$out + 0.105}] [expr {$nmos - 0.29}]
-        wire metal1 $out [expr {$low - 0.145}] $out [expr {$nmos - 0.29}] 0.21
-        via 1 $out $low
+        # switch gates onto their code buses, the nMOS one led aside just above the capacitor
+        set low [code_bus true $bit]
+        set high [code_bus complement $bit]
+        set aside [expr {$x + $s * $pitch / 2.0}]
+        rect metal1 [expr {$x - $s * 0.13}] [expr {$cap_top + 0.34}] [expr {$x + $s * 0.13}] [expr {$nmos - 0.29}]
+        rect metal1 [expr {$x - $s * 0.13}] [expr {$cap_top + 0.34}] [expr {$aside + $s * 0.105}] [expr {$cap_top + 0.5}]
+        wire metal1 $aside [expr {$low - 0.145}] $aside [expr {$cap_top + 0.5}] 0.21
+        via 1 $aside $low
         wire metal1 $x [expr {$pmos + 0.29}] $x [expr {$high + 0.145}] 0.26
         via 1 $x $high
     }
 
-    # buses, as long as the units and the driver outputs need
-    set code_end [expr {[tcl::mathfunc::max {*}[dict values $driver_pins]] + 0.3}]
-    set node_end [expr {($columns - 1) * $pitch + 0.5}]
-    foreach bus {true complement} {
-        foreach {owner bit} {own 0 own 1 own 2 own 3 other 4} {
-            set y [code_bus $bus $owner $bit]
-            wire metal2 -$code_end $y $code_end $y 0.2
-        }
-    }
-    foreach owner {own other} {
-        wire metal2 -$node_end [node_bus $owner] $node_end [node_bus $owner] 0.2
-    }
-    set shield_end [expr {$edge - 0.5}]
-    wire metal2 -$shield_end $shield $shield_end $shield 0.2
-    foreach x [list -$shield_end $shield_end] {
-        wire metal1 $x $vss $x $shield
-        via 1 $x $shield v h
-    }
+    wire metal2 -$node_end $node $node_end $node 0.2
 }
 
 # CODE DRIVERS
-# One side's drivers, from the centre outward: for each bit an inverter to the complement and one
+# One side's drivers, from x = 0 outward: for each bit an inverter to the complement and one
 # back to the true code. Inputs enter at the bottom edge, outputs leave at the top edge, all on
 # Metal2. A single-finger device has its drain on the output side.
 set driver_sizes {{2.4 3.6 1} {2.4 3.6 1} {2.4 3.6 1} {2.4 3.6 2} {2.4 3.6 2}}
@@ -264,42 +283,81 @@ proc inverter {x n_width p_width nf} {
     return [list $input $output]
 }
 
+# Returns the length of the row
 proc drivers {} {
-    global driver_y driver_sizes edge driver_pins
+    global driver_y driver_sizes driver_pins
     dict with driver_y {}
-    tap_rail vss 0 $edge $vss
-    tap_rail vdd 0 $edge $vdd
-    rect nwell 0 $well $edge $vdd
-
     set x 0.3
     foreach size $driver_sizes bit {0 1 2 3 4} {
         lassign $size n_width p_width nf
         set half [expr {$nf * 0.255 + 0.7}]
-
-        # the path end rises on Metal3 between the code lines, clear of them
-        set reach [expr {$nf * 0.255 + 0.5}]
-        while {abs($x + $half + $reach - $::input_x) < 4 || abs($x + 3 * $half + 0.3 + $reach - $::input_x) < 4} {
-            set x [expr {$x + 0.1}]
-        }
         lassign [inverter [expr {$x + $half}] $n_width $p_width $nf] code_in complement
         lassign [inverter [expr {$x + 3 * $half + 0.3}] $n_width $p_width $nf] link true
         wire metal2 $code_in 0 $code_in $middle 0.2
         wire metal2 $complement $middle $link $middle 0.2
-        foreach {name x_pin y_pin} [list code$bit $code_in 0.1 code${bit}_b $complement [expr {$top - 0.1}] code${bit}_t $true [expr {$top - 0.1}]] {
-            label_on $name metal2 $x_pin $y_pin
+        foreach {name x_pin} [list code$bit $code_in code${bit}_b $complement code${bit}_t $true] {
             dict set driver_pins $name $x_pin
         }
         set x [expr {$x + 4 * $half + 0.8}]
     }
-    label_on vss metal1 [expr {$edge - 0.2}] $vss
-    label_on vdd metal1 [expr {$edge - 0.2}] $vdd
+    tap_rail vss 0 $x $vss
+    tap_rail vdd 0 $x $vdd
+    rect nwell 0 $well $x $vdd
+    return $x
 }
 
-# INJECTOR PAIR
-# Drawn into the current cell with its bottom edge at y = 0. The top side's drivers are the bottom
-# side's mirrored, and each code line rises on Metal3 from its driver to the buses of the row that
-# holds its bit. Returns the height.
-set strap_x [list vdd [expr {$edge - 0.9}] vss [expr {$edge - 0.3}]]
+# CELL LABELS
+# Each label of a drawn cell as {name layer x1 y1 x2 y2}
+proc cell_labels {cell} {
+    load $cell
+    select top cell
+    set bounds [select bbox]
+    select clear
+    area {*}$bounds
+    select area labels
+    set found {}
+    foreach name [setlabel text] corners [setlabel box] {
+        set entry [list $name {*}$corners]
+        if {$entry ni $found} { lappend found $entry }
+    }
+    set labels {}
+    foreach entry $found {
+        lassign $entry name x1 y1 x2 y2
+        select clear
+        area $x1 $y1 $x2 $y2
+        select area labels
+        lappend labels [list $name [lindex [setlabel layer] 0] $x1 $y1 $x2 $y2]
+    }
+    select clear
+    return $labels
+}
+
+proc cell_bounds {cell} {
+    load $cell
+    select top cell
+    set bounds [select bbox]
+    select clear
+    return $bounds
+}
+
+proc cell_pin {labels name} {
+    foreach entry $labels {
+        if {[lindex $entry 0] eq $name} { return [lrange $entry 1 end] }
+    }
+    error "no label $name"
+}
+
+# Supply rails that reach a cell's bottom or top edge: {net y}
+proc edge_rails {labels bottom top} {
+    set rails {}
+    foreach entry $labels {
+        lassign $entry name layer x1 y1 x2 y2
+        if {$name in {vss vdd} && $layer eq "metal1" && (abs($y1 - $bottom) < 0.2 || abs($y2 - $top) < 0.2)} {
+            lappend rails [list $name [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+    return [lsort -unique $rails]
+}
 
 proc strap {net x y_low y_high rails} {
     wire metal3 $x $y_low $x $y_high 0.2
@@ -310,170 +368,137 @@ proc strap {net x y_low y_high rails} {
     }
 }
 
-proc injector_pair {} {
-    global driver_y unit_y row_height driver_pins input_x strap_x edge
-    set row_a [expr {[dict get $driver_y top] + 0.45}]
-    set row_b [expr {$row_a + $row_height}]
-    set height [expr {$row_b + $row_height}]
-    place kazrace_injector_drivers 0 0
-    place kazrace_injector_drivers 0 0 h
-    place kazrace_injector_row 0 $row_a
-    place kazrace_injector_row 0 $row_b
-
-    # code lines
-    set pin_y [expr {[dict get $driver_y top] - 0.15}]
-    foreach {side sign own_row other_row} [list top -1 $row_a $row_b bottom 1 $row_b $row_a] {
-        for {set bit 0} {$bit < 5} {incr bit} {
-            set owner [expr {$bit < 4 ? "own" : "other"}]
-            set row [expr {$bit < 4 ? $own_row : $other_row}]
-            foreach {bus suffix} {true _t complement _b} {
-                set x [expr {$sign * [dict get $driver_pins code$bit$suffix]}]
-                set y [expr {$row + [code_bus $bus $owner $bit]}]
-                via 2 $x $pin_y v v
-                wire metal3 $x $pin_y $x $y 0.2
-                via 2 $x $y h v
-            }
-        }
-    }
-
-    # path ends onto the node buses of both rows
-    foreach {sign own_row other_row} [list -1 $row_a $row_b 1 $row_b $row_a] {
-        set x [expr {$sign * $input_x}]
-        via 2 $x [expr {$own_row + [node_bus own]}] h v
-        via 2 $x [expr {$other_row + [node_bus other]}] h v
-    }
-
-    # supply straps
-    set rails {}
-    foreach {base cell_y} [list 0 $driver_y $row_a $unit_y $row_b $unit_y] {
-        foreach net {vss vdd} {
-            dict lappend rails $net [expr {$base + [dict get $cell_y $net]}]
-        }
-    }
-    foreach sign {-1 1} {
-        foreach net {vss vdd} {
-            strap $net [expr {$sign * [dict get $strap_x $net]}] 0 $height [dict get $rails $net]
-        }
-    }
-    return $height
-}
-
-proc pair_cell {} {
-    global input_x driver_pins strap_x
-    set height [injector_pair]
-    foreach {side sign} {top -1 bottom 1} {
-        set x [expr {$sign * $input_x}]
-        wire metal3 $x 0 $x [expr {$height - 3.0}] 0.2
-        label_on in_$side metal3 $x 0.3
-        for {set bit 0} {$bit < 5} {incr bit} {
-            set x [expr {$sign * [dict get $driver_pins code$bit]}]
-            wire metal2 $x 0 $x 0.3 0.2
-            label_on inj_$side$bit metal2 $x 0.15
-        }
-    }
-    label_on vdd metal3 [dict get $strap_x vdd] 1.0
-    label_on vss metal3 [dict get $strap_x vss] 1.0
-}
-
 # CORE
-# The arbiter sits on the injector rows and the shadow on the arbiter, their pins facing. Each path
-# end rises on Metal3 straight under its arbiter input, so that both are the same length.
-proc pins {cell} {
-    set found {}
-    set scale 0.01
-    set file [open $cell.mag]
-    foreach line [split [read $file] \n] {
-        if {[regexp {^magscale 1 2} $line]} { set scale 0.005 }
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line - layer x1 y1 x2 y2 name]} {
-            lappend found [list $name $layer [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-        }
-    }
-    close $file
-    return $found
-}
-
-proc pin_x {cell name} {
-    foreach pin [pins $cell] {
-        lassign $pin label layer x1
-        if {$label eq $name} { return [expr {$x1 + 0.1}] }
-    }
-    error "$cell has no pin $name"
-}
-
-proc bounds {cell} {
-    load $cell
-    select top cell
-    set box [select bbox]
-    select clear
-    return $box
-}
-
+# From the bottom: the injector rows, the arbiter with each side's code drivers beside it, and the
+# shadow. The top side's units sit in the outer rows and the bottom side's in the inner ones,
+# each side in one row as drawn and one flipped, so that both are centred on the array. Each path
+# end rises on Metal3 from the bottom edge straight to its arbiter input and meets its own node
+# buses on the way. The code lines come down on Metal3 beside the rows, well clear of the path
+# ends, and the code buses reach out to them.
 proc core_cell {} {
-    global input_x driver_pins driver_y unit_y row_height edge
-    lassign [bounds kazrace_arbiter] - - - arbiter_height
-    lassign [bounds kazrace_shadow] shadow_left - shadow_right shadow_height
+    global unit_y driver_y driver_pins row_edge
+    set arbiter [cell_labels kazrace_arbiter]
+    set shadow [cell_labels kazrace_shadow]
+    lassign [cell_bounds kazrace_arbiter] arbiter_left arbiter_bottom arbiter_right arbiter_top
+    lassign [cell_bounds kazrace_shadow] shadow_left shadow_bottom shadow_right shadow_top
+    set driver_length [lindex [cell_bounds kazrace_injector_drivers] 2]
     load kazrace_core
-    set arbiter_y [injector_pair]
-    set shadow_y [expr {$arbiter_y + $arbiter_height + 0.4}]
-    set top [expr {$shadow_y + $shadow_height}]
+
+    # ROWS
+    # row, flipped, side; a flipped row shares its rails with both neighbours
+    set pitch_rail [expr {[dict get $unit_y vdd] - [dict get $unit_y vss]}]
+    set rows {}
+    foreach {row flipped side} {first 0 top second 1 bottom first 0 bottom second 1 top} {
+        set rail [expr {[dict get $unit_y vss] + [llength $rows] * $pitch_rail}]
+        if {$flipped} {
+            set origin [expr {$rail + [dict get $unit_y vdd]}]
+            place kazrace_injector_$row 0 $origin v
+        } else {
+            set origin [expr {$rail - [dict get $unit_y vss]}]
+            place kazrace_injector_$row 0 $origin
+        }
+        lappend rows [list $row $side [expr {$flipped ? -1 : 1}] $origin]
+    }
+    set array_top [expr {[dict get $unit_y vss] * 2 + 4 * $pitch_rail}]
+
+    # ARBITER AND SHADOW
+    set arbiter_y [expr {$array_top + 0.3 - $arbiter_bottom}]
+    set shadow_y [expr {$arbiter_y + $arbiter_top + 0.4 - $shadow_bottom}]
+    set top [expr {$shadow_y + $shadow_top}]
     place kazrace_arbiter 0 $arbiter_y
     place kazrace_shadow 0 $shadow_y
 
-    # path ends
-    foreach {side sign} {top -1 bottom 1} {
-        set x [expr {$sign * $input_x}]
-        wire metal3 $x 0 $x [expr {$arbiter_y + 0.25}] 0.2
-        via 2 $x [expr {$arbiter_y + 0.25}] v v
+    # PATH ENDS
+    foreach side {top bottom} {
+        lassign [cell_pin $arbiter in_$side] layer x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set end [expr {$arbiter_y + $y1}]
+        wire metal3 $x 0 $x $end 0.2
+        if {$layer ne "metal3"} { via 2 $x [expr {$end + 0.25}] v v }
+        foreach entry $rows {
+            lassign $entry row owner sense origin
+            if {$owner eq $side} { via 2 $x [expr {$origin + $sense * [dict get $unit_y node]}] h v }
+        }
         label_on in_$side metal3 $x 0.3
     }
 
-    # arbiter to shadow, each pin straight up
-    foreach pin [pins kazrace_arbiter] {
-        lassign $pin name layer x1 y1 x2 y2
-        if {$layer eq "metal2" && $y1 > 0} {
-            rect metal2 $x1 [expr {$arbiter_y + $y1}] $x2 [expr {$shadow_y + 0.5}]
+    # ARBITER TO SHADOW
+    # Pins of one name on the arbiter's top edge and the shadow's bottom edge face each other.
+    foreach entry $arbiter {
+        lassign $entry name layer x1 y1 x2 y2
+        if {abs($y2 - $arbiter_top) > 0.2 || $layer eq "metal1"} continue
+        lassign [cell_pin $shadow $name] shadow_layer shadow_x1 - - shadow_y2
+        if {abs($shadow_x1 - $x1) > 0.001 || $shadow_layer ne $layer} {
+            error "$name leaves the arbiter at x = $x1 on $layer and enters the shadow at x = $shadow_x1 on $shadow_layer"
         }
+        rect $layer $x1 [expr {$arbiter_y + $y1}] $x2 [expr {$shadow_y + $shadow_y2}]
+    }
+    foreach name {response flag done} {
+        lassign [cell_pin $shadow $name] layer x1 y1 x2 y2
+        rect $layer $x1 [expr {$shadow_y + $y1}] $x2 [expr {$shadow_y + $y2}]
+        label_on $name $layer [expr {($x1 + $x2) / 2.0}] [expr {$shadow_y + $y2 - 0.15}]
     }
 
-    # code inputs at the bottom edge, outputs at the top edge
+    # CODE DRIVERS
+    # beside the arbiter, their vss rail on the arbiter's
+    set arbiter_rails [edge_rails $arbiter $arbiter_bottom $arbiter_top]
+    set arbiter_vss [lindex [lsearch -inline -index 0 $arbiter_rails vss] 1]
+    set driver_x [expr {$row_edge + 0.5}]
+    set driver_bottom [expr {$arbiter_y + $arbiter_vss - [dict get $driver_y vss]}]
+    if {$driver_bottom + [dict get $driver_y top] > $arbiter_y + $arbiter_top - 1.0} {
+        error "the code drivers do not fit beside the arbiter"
+    }
+    place kazrace_injector_drivers -$driver_x $driver_bottom h
+    place kazrace_injector_drivers $driver_x $driver_bottom
+    set pin_y [expr {$driver_bottom + [dict get $driver_y top] - 0.15}]
     foreach {side sign} {top -1 bottom 1} {
         for {set bit 0} {$bit < 5} {incr bit} {
-            set x [expr {$sign * [dict get $driver_pins code$bit]}]
-            wire metal2 $x 0 $x 0.3 0.2
-            label_on inj_$side$bit metal2 $x 0.15
-        }
-    }
-    foreach pin [pins kazrace_shadow] {
-        lassign $pin name layer x1 y1 x2 y2
-        if {$name in {response flag done}} {
-            rect metal2 $x1 [expr {$shadow_y + $y1}] $x2 [expr {$shadow_y + $y2}]
-            label_on $name metal2 [expr {($x1 + $x2) / 2.0}] [expr {$shadow_y + $y2 - 0.15}]
+            foreach {bus suffix} {true _t complement _b} {
+                set x [expr {$sign * ($driver_x + [dict get $driver_pins code$bit$suffix])}]
+                set low $pin_y
+                foreach entry $rows {
+                    lassign $entry row owner sense origin
+                    if {$owner ne $side || ![row_has $row $bit]} continue
+                    set y [expr {$origin + $sense * [code_bus $bus $bit]}]
+                    wire metal2 [expr {-$sign * [code_reach $row $bus $bit]}] $y $x $y 0.2
+                    via 2 $x $y h v
+                    set low [expr {min($low, $y)}]
+                }
+                via 2 $x $pin_y v v
+                wire metal3 $x $low $x $pin_y 0.2
+            }
+            set x [expr {$sign * ($driver_x + [dict get $driver_pins code$bit])}]
+            set y [expr {$driver_bottom + 0.15}]
+            via 2 $x $y v v
+            wire metal3 $x 0 $x $y 0.2
+            label_on inj_$side$bit metal3 $x 0.15
         }
     }
 
-    # supply straps at both ends, every rail led out to them
-    set left [expr {min(-$edge, $shadow_left) - 1.5}]
-    set right [expr {max($edge, $shadow_right) + 1.5}]
+    # SUPPLIES
+    # Straps at both ends, every rail led out to them: the rows', the drivers' vdd rail, and the
+    # rails on the arbiter's and shadow's edges, which join their own inner rails. Each rail as
+    # net, height and both ends.
     set rails {}
-    set row_a [expr {[dict get $driver_y top] + 0.45}]
-    foreach {base cell_y} [list 0 $driver_y $row_a $unit_y [expr {$row_a + $row_height}] $unit_y] {
-        foreach net {vss vdd} {
-            lappend rails $net [expr {$base + [dict get $cell_y $net]}] -$edge $edge
-        }
+    for {set k 0} {$k <= 4} {incr k} {
+        lappend rails [expr {$k % 2 ? "vdd" : "vss"}] [expr {[dict get $unit_y vss] + $k * $pitch_rail}] -$row_edge $row_edge
     }
-    foreach {cell base height} [list kazrace_arbiter $arbiter_y $arbiter_height kazrace_shadow $shadow_y $shadow_height] {
-        lassign [bounds $cell] cell_left - cell_right
-        lappend rails vss [expr {$base + 0.3}] $cell_left $cell_right
-        lappend rails vdd [expr {$base + $height - 0.3}] $cell_left $cell_right
+    set driver_end [expr {$driver_x + $driver_length}]
+    lappend rails vdd [expr {$driver_bottom + [dict get $driver_y vdd]}] -$driver_end $driver_end
+    foreach entry $arbiter_rails {
+        lappend rails [lindex $entry 0] [expr {$arbiter_y + [lindex $entry 1]}] $arbiter_left $arbiter_right
     }
-    load kazrace_core
-    foreach {net x} [list vss [expr {$left + 0.3}] vdd [expr {$left + 0.9}] vdd [expr {$right - 0.9}] vss [expr {$right - 0.3}]] {
+    foreach entry [edge_rails $shadow $shadow_bottom $shadow_top] {
+        lappend rails [lindex $entry 0] [expr {$shadow_y + [lindex $entry 1]}] $shadow_left $shadow_right
+    }
+    set outer [expr {max($driver_end, -$shadow_left, $shadow_right) + 1.5}]
+    foreach {net x} [list vss [expr {0.3 - $outer}] vdd [expr {0.9 - $outer}] vdd [expr {$outer - 0.9}] vss [expr {$outer - 0.3}]] {
         set ys {}
-        foreach {rail y from to} $rails {
+        foreach {rail y left right} $rails {
             if {$rail ne $net} continue
-            set outer [expr {$x < 0 ? $x - 0.3 : $x + 0.3}]
-            set inner [expr {$x < 0 ? $from + 0.3 : $to - 0.3}]
-            rect metal1 $outer [expr {$y - 0.15}] $inner [expr {$y + 0.15}]
+            set inner [expr {$x < 0 ? $left + 0.3 : $right - 0.3}]
+            set beyond [expr {$x < 0 ? $x - 0.3 : $x + 0.3}]
+            rect metal1 $beyond [expr {$y - 0.15}] $inner [expr {$y + 0.15}]
             lappend ys $y
         }
         strap $net $x 0 $top $ys
@@ -485,19 +510,16 @@ proc core_cell {} {
 source [file join $root layout arbiter_shadow.tcl]
 kazrace_arbiter_draw $out
 kazrace_shadow_draw $out
-set input_x [pin_x kazrace_arbiter in_bottom]
 
 load kazrace_injector_drivers
 drivers
 save kazrace_injector_drivers
 
-load kazrace_injector_row
-unit_row
-save kazrace_injector_row
-
-load kazrace_injector_pair
-pair_cell
-save kazrace_injector_pair
+foreach row {first second} {
+    load kazrace_injector_$row
+    unit_row $row
+    save kazrace_injector_$row
+}
 
 core_cell
 save kazrace_core
