@@ -1,4 +1,4 @@
-# SHARED LAYOUT HELPERS
+# SHARED LAYOUT PROCEDURES
 
 array set layout {flip 1 pitch 0.42 row_gap 0.3 ports {} twins {}}
 
@@ -409,7 +409,7 @@ proc layout_save {folder} {
     cd $here
 }
 
-# CENTRE BLOCK HELPERS
+# CENTRE BLOCK PROCEDURES
 
 # Centre block strip positions
 proc layout_strip {k} {expr {0.255 + 0.51 * $k}}
