@@ -744,6 +744,7 @@ proc kazrace_shadow_draw {} {
     layout_box m3 -4.69 [expr {$over - 0.1}] 0.6 [expr {$over + 0.1}]
     layout_straps $x1 $x2 [list vss [list 0.3 [expr {$y0 + 0.3}]] vdd [list [expr {$middle - 0.3}] [expr {$top - 0.3}]]]
 }
+
 # INJECTOR UNIT ROWS
 # Each row holds the units of one side, so that neither path end runs beside the other. A side's
 # units fill two rows, the first with bits 0 and 1 and half of each other bit, the second with the
