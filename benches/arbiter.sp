@@ -57,8 +57,8 @@ xload_bottom aggressor_bottom 0 0 0 0 0 vgated 0 kazrace_injector
 
 .save v(vgated) v(in_top) v(in_bottom) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock) v(xcore.main) v(xcore.shadow) v(response_core) v(flag_core) v(done)
 * The decision needs the 2 ps step, so the run is kept short instead: the race starts 0.4 ns in,
-* and the run ends 2.2 ns later, about 0.5 ns after done at the slow corner.
-.tran 1p {race+2.2n} 0 2p
+* and the run ends 3.6 ns later, after done on the drawn core at the slow corner.
+.tran 1p {race+3.6n} 0 2p
 
 .control
 run

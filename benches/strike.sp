@@ -4,7 +4,7 @@ strike: core on the gated rail, a charge strike flips the NAND latch between the
 
 .param skew_ps=20
 .param race=0.4n
-.param sample=3.6n
+.param sample=9n
 .param strike_at=0.6n
 .param strike_on=1
 .param strike_fc=200
@@ -107,7 +107,7 @@ foreach skew 20 -20
   alterparam strike_on = 1
   alterparam strike_at = $strike_start
   reset
-  tran 1p 4.2n 0 2p
+  tran 1p 9.6n 0 5p
   wrdata strike_{$skew}.txt v(vgated) v(clk) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock) v(xcore.main) v(xcore.shadow) v(done) v(response) v(flag) v(valid) i(vmeter_q) i(vmeter_qb) v(xcore.xarbiter.sense_top) v(xcore.xarbiter.sense_bottom)
   echo "race $skew strike_{$skew}.txt" >> strike.txt
   destroy all

@@ -53,17 +53,41 @@ xload_bottom aggressor_bottom 0 0 0 0 0 vgated 0 kazrace_injector
 .control
 set wr_singlescale
 set wr_vecnames
+setplot const
 
-* SKEWS
-* Each launch skew is one transient from the operating point, a factor of 5 apart, so that
-* the resolution time grows by tau ln 5 from one to the next.
+* FLIP
+* The drawn core has an offset of its own, so the skews are taken beyond the launch skew at
+* which the decision flips. It is bisected from 2 ps either side to 1e-3 ps, each race one
+* transient from the operating point.
 echo "launch skews in ps" > tau.txt
-foreach skew 0.5 0.1 0.02
-  alterparam skew_ps = $skew
+let low = -2
+let high = 2
+while high - low gt 1e-3
+  let probe = (low + high) / 2
+  alterparam skew_ps = $&probe
   reset
   tran 1p 2.4n 0 2p
-  wrdata tau_{$skew}.txt v(vgated) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock)
-  echo "race $skew tau_{$skew}.txt" >> tau.txt
+  let last = length(v(vgated)) - 1
+  if v(xcore.q)[last] lt v(xcore.qb)[last]
+    let high = probe
+  else
+    let low = probe
+  end
+  destroy all
+end
+echo "flip $&low $&high" >> tau.txt
+
+* SKEWS
+* Each launch skew lies a factor of 5 further from the flip than the next, so that the
+* resolution time grows by tau ln 5 from one to the next.
+let flip = (low + high) / 2
+foreach distance 0.5 0.1 0.02
+  let skew = flip + $distance
+  alterparam skew_ps = $&skew
+  reset
+  tran 1p 2.4n 0 2p
+  wrdata tau_{$distance}.txt v(vgated) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.xshadow.shadow_clock)
+  echo "race $&skew tau_{$distance}.txt" >> tau.txt
   destroy all
 end
 .endc

@@ -15,10 +15,10 @@ LEAST_RATIO = 2.0
 
 
 def read_record(path):
-    """Races as (launch skew in ps, waveform file name)."""
+    """Races as (launch skew in ps, waveform file name), and the launch skew of the decision's flip."""
     if not os.path.isfile(path):
         raise MeasureError(f"no race record {path}")
-    races = []
+    races, flip = [], None
     with open(path) as handle:
         lines = handle.read().splitlines()
     if not lines or lines[0] != "launch skews in ps":
@@ -26,15 +26,23 @@ def read_record(path):
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         try:
+            if len(fields) == 3 and fields[0] == "flip":
+                low, high = float(fields[1]), float(fields[2])
+                if not (math.isfinite(low) and math.isfinite(high)) or high < low or flip is not None:
+                    raise ValueError
+                flip = (low + high) / 2
+                continue
             if len(fields) != 3 or fields[0] != "race":
                 raise ValueError
             skew = float(fields[1])
-            if not math.isfinite(skew) or skew == 0:
+            if not math.isfinite(skew):
                 raise ValueError
         except ValueError:
             raise MeasureError(f"{path}:{number}: unreadable line")
         races.append((skew, fields[2]))
-    return races
+    if flip is None:
+        raise MeasureError(f"{path}: no flip bracket")
+    return races, flip
 
 
 def resolution(waves):
@@ -68,9 +76,7 @@ def resolution(waves):
     if resolved is None:
         raise MeasureError(f"the latch never resolved at {skew * 1e12:.4g} ps")
     winner = 1 if difference.at(difference.time[-1]) < 0 else -1
-    if skew == 0 or winner != (1 if skew > 0 else -1):
-        raise MeasureError(f"the latch decided against the skew of {skew * 1e12:.4g} ps at the core inputs")
-    return skew, resolved - clock, shadow_clock - clock
+    return skew, resolved - clock, shadow_clock - clock, winner
 
 
 def slope(points):
@@ -84,23 +90,30 @@ def slope(points):
     return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
 
 
-def measure(races):
+def measure(races, flip=0.0):
+    """Latch time constant from races whose launch skews lie beyond the decision's flip (launch skew, ps)."""
     if len(races) < 3:
         raise MeasureError(f"{len(races)} races, at least 3 are needed")
     results = []
     for launch, waves in races:
-        skew, time, delay = resolution(waves)
+        skew, time, delay, winner = resolution(waves)
+        distance = launch - flip
+        if distance == 0 or winner != (1 if distance > 0 else -1):
+            raise MeasureError(f"the latch decided against its launch skew of {launch:.4g} ps, "
+                               f"{distance:+.4g} ps from the flip")
         results.append((launch, skew, time, delay))
-        print(f"launch {launch:.4g} ps: skew {skew * 1e12:.4g} ps at the core inputs, resolved "
-              f"{time * 1e12:.1f} ps after the arbiter clock, shadow delay {delay * 1e12:.1f} ps", file=sys.stderr)
+        print(f"launch {launch:.4g} ps ({distance:+.4g} ps from the flip): skew {skew * 1e12:.4g} ps at the core "
+              f"inputs, resolved {time * 1e12:.1f} ps after the arbiter clock, shadow delay {delay * 1e12:.1f} ps",
+              file=sys.stderr)
 
-    skews = sorted(abs(skew) for _, skew, _, _ in results)
-    if any(larger / smaller < LEAST_RATIO for smaller, larger in zip(skews, skews[1:])):
-        raise MeasureError("core input skews lie closer than a factor of 2: " +
-                           ", ".join(f"{skew * 1e12:.4g}" for skew in skews) + " ps")
+    distances = sorted(abs(launch - flip) for launch, _, _, _ in results)
+    if any(larger / smaller < LEAST_RATIO for smaller, larger in zip(distances, distances[1:])):
+        raise MeasureError("launch skews lie closer to the flip than a factor of 2 apart: " +
+                           ", ".join(f"{distance:.4g}" for distance in distances) + " ps")
 
-    # resolution time per unit of ln(1/skew)
-    tau = slope([(math.log(1 / abs(skew)), time) for _, skew, time, _ in results])
+    # resolution time per unit of ln(1/distance); the core inputs see the launch skew times a
+    # constant gain, which only shifts the logarithm
+    tau = slope([(math.log(1 / abs(launch - flip)), time) for launch, _, time, _ in results])
     if tau <= 0:
         raise MeasureError(f"resolution time falls as the skew shrinks ({tau * 1e12:.3g} ps)")
     shadow_delay = min(delay for _, _, _, delay in results)
@@ -114,14 +127,15 @@ def measure(races):
         "shadow_margin_ps": (shadow_delay - SHADOW_TAUS * tau) * 1e12,
         "skew_gain": gain,
         "input_offset_ps": offset,
+        "flip_ps": flip,
     }
 
 
 def run():
     folder = run_dir()
-    races = [(launch, read_wrdata(os.path.join(folder, name)))
-             for launch, name in read_record(os.path.join(folder, "tau.txt"))]
-    for name, value in measure(races).items():
+    record, flip = read_record(os.path.join(folder, "tau.txt"))
+    races = [(launch, read_wrdata(os.path.join(folder, name))) for launch, name in record]
+    for name, value in measure(races, flip).items():
         report(name, value)
 
 

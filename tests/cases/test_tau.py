@@ -17,9 +17,10 @@ STEP = 0.5 * PS
 CLOCK = 1.15 * NS
 
 
-def latch(skew, tau, gain=1.0, shadow_ps=500.0, sign=None, split_at_clock=None):
-    """One race: q - qb grows from 2 mV per ps of core input skew at the clock, as exp(t / tau)."""
+def latch(skew, tau, gain=1.0, shadow_ps=500.0, sign=None, split_at_clock=None, flip=0.0):
+    """One race: q - qb grows from 2 mV per ps of core input skew beyond the flip at the clock, as exp(t / tau)."""
     core_skew = gain * skew * PS
+    beyond = gain * (skew - flip) * PS
     named = {
         "v(vgated)": [(0, RAIL), (STOP, RAIL)],
         "v(in_top)": edges(0, [(1 * NS, 1)], RAIL),
@@ -29,8 +30,8 @@ def latch(skew, tau, gain=1.0, shadow_ps=500.0, sign=None, split_at_clock=None):
     }
     data = waves(named, STOP, STEP)
     grid = data["v(vgated)"].time
-    start = split_at_clock if split_at_clock is not None else 2e-3 * abs(core_skew) / PS
-    direction = sign if sign is not None else (1 if skew > 0 else -1)
+    start = split_at_clock if split_at_clock is not None else 2e-3 * abs(beyond) / PS
+    direction = sign if sign is not None else (1 if skew > flip else -1)
     q, qb = [], []
     for when in grid:
         split = 0.0 if when < 1 * NS else min(start * math.exp((when - CLOCK) / tau), RAIL)
@@ -69,6 +70,21 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(figures["input_offset_ps"], 0.0, delta=0.005)
         # the slope is taken against the core input skew, so the gain does not change it
         self.assertAlmostEqual(figures["tau_ps"], 60.0, delta=1.2)
+
+    def test_skews_taken_from_the_flip(self):
+        launches = (0.8, 0.4, 0.32)
+        races = [(launch, latch(launch, 60 * PS, flip=0.3)) for launch in launches]
+        self.assertAlmostEqual(measure(races, 0.3)["tau_ps"], 60.0, delta=1.2)
+        self.assertAlmostEqual(measure(races, 0.3)["flip_ps"], 0.3)
+        # taken from zero skew the same races lie too close together for a slope
+        with self.assertRaises(MeasureError):
+            measure(races)
+
+    def test_race_on_the_wrong_side_of_the_flip_fails(self):
+        races = [(launch, latch(launch, 60 * PS, flip=0.3)) for launch in (0.8, 0.4, 0.32)]
+        races.append((0.1, latch(0.1, 60 * PS, flip=0.3)))
+        with self.assertRaises(MeasureError):
+            measure(races, 0.35)
 
     def test_negative_skews_decide_for_the_bottom_path(self):
         figures = measure(sweep(50 * PS, skews=(-0.5, -0.1, -0.02)))
@@ -111,8 +127,9 @@ class BadInput(unittest.TestCase):
     def test_garbled_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "tau.txt")
-            for text in ("launch skews in ps\nrace 0.5 tau_0.5.txt\nrace x tau_x.txt\n",
-                         "race 0.5 tau_0.5.txt\n", "launch skews in ps\nrace 0 tau_0.txt\n"):
+            for text in ("launch skews in ps\nflip 0 0.01\nrace 0.5 tau_0.5.txt\nrace x tau_x.txt\n",
+                         "race 0.5 tau_0.5.txt\n", "launch skews in ps\nrace 0.5 tau_0.5.txt\n",
+                         "launch skews in ps\nflip 0.01 0\nrace 0.5 tau_0.5.txt\n"):
                 with open(path, "w") as handle:
                     handle.write(text)
                 with self.assertRaises(MeasureError):
@@ -129,7 +146,7 @@ class BadInput(unittest.TestCase):
     def test_post_script_reads_files(self):
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, "tau.txt"), "w") as handle:
-                handle.write("launch skews in ps\n")
+                handle.write("launch skews in ps\nflip -0.001 0.001\n")
                 for skew, data in sweep(70 * PS):
                     write_wrdata(os.path.join(folder, f"tau_{skew}.txt"), data)
                     handle.write(f"race {skew} tau_{skew}.txt\n")
