@@ -748,10 +748,14 @@ proc kazrace_shadow_draw {} {
 # INJECTOR UNIT ROWS
 # Each row holds the units of one side, so that neither path end runs beside the other. A side's
 # units fill two rows, the first with bits 0 and 1 and half of each other bit, the second with the
-# other halves. Every bit is centred on x = 0, and the right half of a row is the left half
-# mirrored, so that both path ends cross the rows alike. The node bus runs on Metal2 between the
-# switches. The code buses lie beyond the switches, drawn with the core since each reaches out to
-# its side's drivers only as far as its units; bit 0, the shortest, runs nearest the node bus.
+# other halves, every bit centred on x = 0. Every unit is drawn alike, not mirrored, so that each
+# capacitor node faces the node strip of the unit beside it and no other capacitor node: facing
+# capacitor nodes made a step depend on the other bits set, by up to 1.1 ps at slow and 85 C. The
+# bottom side's rows are the top side's mirrored, so that both path ends cross the rows alike.
+# The drains meet on Metal2, which sees less of the gate contacts and of the next capacitor node
+# than a Metal1 strip beside them, and the node bus runs on Metal2 between the switches. The code
+# buses lie beyond the switches, drawn with the core since each reaches out to its side's drivers
+# only as far as its units; bit 0, the shortest, runs nearest the node bus.
 set pitch 1.62
 set columns 9
 set row_edge [expr {($columns + 0.5) * $pitch}]
@@ -761,7 +765,7 @@ set cap_size 0.25
 set cap_geometry {pad 0.29 outer 0.475}
 set unit_y {vss 0.17 cap 2.33 nmos 3.6 node 4.265 pmos 4.93 well 4.25 vdd 8.305}
 # bits by distance, - dummy
-set row_bits {first {0 4 4 3 3 1 4 4 2 -} second {- 4 4 3 3 2 4 4 - -}}
+set row_bits {first {0 4 3 4 1 4 3 4 2 -} second {- 4 3 4 2 4 3 4 - -}}
 
 proc code_bus {bus bit} {
     global unit_y
@@ -771,35 +775,13 @@ proc code_bus {bus bit} {
     return [expr {[dict get $unit_y pmos] + 1.2 + 0.42 * $bit}]
 }
 
-# Two neighbours of one bit face each other with their drains, which meet between them, and share
-# the lead to their code bus; any other unit faces outward. The facing of a row's units by their
-# distance from the centre column: 1 for the nearer unit of a pair, -1 for the farther, 0 alone.
-proc unit_faces {row} {
-    set bits [dict get $::row_bits $row]
-    set faces {}
-    foreach bit $bits next [lrange $bits 1 end] distance [lsearch -all $bits *] {
-        if {[lindex $faces end] == 1} {
-            lappend faces -1
-        } else {
-            lappend faces [expr {$distance > 0 && $bit ne "-" && $bit eq $next}]
-        }
-    }
-    return $faces
-}
-
-# Drain side, 1 right
-proc unit_side {row column} {
-    set side [expr {[lindex [unit_faces $row] [expr {abs($column)}]] < 0 ? -1 : 1}]
-    return [expr {$column < 0 ? -$side : $side}]
-}
-
 # Reach of a code bus
 proc code_reach {row bus bit} {
     global pitch
     set reach 0
     foreach unit [dict get $::row_bits $row] distance [lsearch -all [dict get $::row_bits $row] *] {
         if {$unit ne $bit} continue
-        set x [expr {$distance * $pitch + ($bus eq "true" ? [unit_side $row $distance] * $pitch / 2.0 : 0)}]
+        set x [expr {$distance * $pitch + ($bus eq "true" ? $pitch / 2.0 : 0)}]
         set reach [expr {max($reach, $x + 0.145)}]
     }
     return $reach
@@ -833,15 +815,14 @@ proc unit_row {row} {
     injector_rail vdd -$row_edge $row_edge $vdd
     layout_box nwell -$row_edge $well $row_edge $vdd
 
-    set node_end 0
+    set node_low 0
+    set node_high 0
     for {set column -$columns} {$column <= $columns} {incr column} {
         set x [expr {$column * $pitch}]
-        set s [unit_side $row $column]
         set bit [lindex [dict get $row_bits $row] [expr {abs($column)}]]
-        set orient [expr {$s < 0 ? "h" : 0}]
-        layout_place $nmos_cell $x $nmos $orient
-        layout_place $pmos_cell $x $pmos $orient
-        layout_place $cap_cell $x $cap $orient
+        layout_place $nmos_cell $x $nmos
+        layout_place $pmos_cell $x $pmos
+        layout_place $cap_cell $x $cap
 
         # capacitor and spare pad
         foreach side {-1 1} {
@@ -854,11 +835,11 @@ proc unit_row {row} {
         layout_box m1 [expr {$x - 0.16}] [expr {$pmos - 0.575}] [expr {$x + 0.16}] [expr {$pmos - 0.29}]
 
         if {$bit eq "-"} {
-            # dummy tied outward
+            # dummy on its rails
             layout_box m1 [expr {$x - 0.385}] [expr {$nmos - 0.08}] [expr {$x + 0.385}] [expr {$nmos + 0.575}]
-            layout_box m1 [expr {$x + $s * ($cap_outer - 0.16)}] [expr {$cap + 0.08}] [expr {$x + $s * 0.5}] [expr {$nmos + 0.08}]
-            layout_box m1 [expr {$x - $s * 0.13}] $cap_top [expr {$x + $s * 0.5}] [expr {$cap_top + 0.16}]
-            layout_box m1 [expr {$x - $s * 0.13}] [expr {$nmos - 0.45}] [expr {$x + $s * 0.5}] [expr {$nmos - 0.29}]
+            layout_box m1 [expr {$x + $cap_outer - 0.16}] [expr {$cap + 0.08}] [expr {$x + 0.5}] [expr {$nmos + 0.08}]
+            layout_box m1 [expr {$x - 0.13}] $cap_top [expr {$x + 0.5}] [expr {$cap_top + 0.16}]
+            layout_box m1 [expr {$x - 0.13}] [expr {$nmos - 0.45}] [expr {$x + 0.5}] [expr {$nmos - 0.29}]
             layout_box m1 [expr {$x - 0.5}] [expr {$pmos - 0.08}] [expr {$x - 0.34}] $vdd
             layout_box m1 [expr {$x + 0.34}] [expr {$pmos - 0.08}] [expr {$x + 0.5}] $vdd
             layout_line m1 $x [expr {$pmos + 0.29}] $x $vdd
@@ -866,37 +847,31 @@ proc unit_row {row} {
         }
 
         # capacitor node
-        layout_box m1 [expr {$x - $s * 0.5}] $cap_top [expr {$x - $s * 0.34}] [expr {$pmos + 0.08}]
-        layout_box m1 [expr {$x - $s * 0.5}] $cap_top [expr {$x + $s * 0.13}] [expr {$cap_top + 0.16}]
+        layout_box m1 [expr {$x - 0.5}] $cap_top [expr {$x - 0.34}] [expr {$pmos + 0.08}]
+        layout_box m1 [expr {$x - 0.5}] $cap_top [expr {$x + 0.13}] [expr {$cap_top + 0.16}]
 
-        # drains onto the node bus
-        if {[lindex [unit_faces $row] [expr {abs($column)}]]} {
-            set drain [expr {$x + $s * $pitch / 2.0}]
-            set landing $drain
-            foreach y [list $nmos $pmos] {
-                layout_box m1 [expr {$x + $s * 0.34}] [expr {$y - 0.08}] $drain [expr {$y + 0.08}]
-            }
-        } else {
-            set drain [expr {$x + $s * 0.42}]
-            set landing [expr {$x + $s * 0.445}]
+        # drains joined on Metal2
+        foreach y [list $nmos $pmos] {
+            layout_via [expr {$x + 0.255}] $y h h
+            layout_box m1 [expr {$x + 0.255}] [expr {$y - 0.105}] [expr {$x + 0.55}] [expr {$y + 0.105}]
         }
-        layout_line m1 $drain [expr {$nmos - 0.08}] $drain [expr {$pmos + 0.08}]
-        layout_via $landing $node v h
-        set node_end [expr {max($node_end, abs($landing) + 0.145)}]
+        layout_line m2 [expr {$x + 0.4}] [expr {$nmos - 0.1}] [expr {$x + 0.4}] [expr {$pmos + 0.1}] 0.2
+        set node_low [expr {min($node_low, $x + 0.11)}]
+        set node_high [expr {max($node_high, $x + 0.5)}]
 
         # gates onto the code buses
         set low [code_bus true $bit]
         set high [code_bus complement $bit]
-        set aside [expr {$x + $s * $pitch / 2.0}]
-        layout_box m1 [expr {$x - $s * 0.13}] [expr {$cap_top + 0.34}] [expr {$x + $s * 0.13}] [expr {$nmos - 0.29}]
-        layout_box m1 [expr {$x - $s * 0.13}] [expr {$cap_top + 0.34}] [expr {$aside + $s * 0.105}] [expr {$cap_top + 0.5}]
+        set aside [expr {$x + $pitch / 2.0}]
+        layout_box m1 [expr {$x - 0.13}] [expr {$cap_top + 0.34}] [expr {$x + 0.13}] [expr {$nmos - 0.29}]
+        layout_box m1 [expr {$x - 0.13}] [expr {$cap_top + 0.34}] [expr {$aside + 0.105}] [expr {$cap_top + 0.5}]
         layout_line m1 $aside [expr {$low - 0.145}] $aside [expr {$cap_top + 0.5}] 0.21
         layout_via $aside $low v h
         layout_line m1 $x [expr {$pmos + 0.29}] $x [expr {$high + 0.145}] 0.26
         layout_via $x $high v h
     }
 
-    layout_line m2 -$node_end $node $node_end $node 0.2
+    layout_line m2 $node_low $node $node_high $node 0.2
 }
 
 # CODE DRIVERS
@@ -1055,19 +1030,15 @@ proc kazrace_core_draw {} {
     layout_open kazrace_core $ports {}
 
     # ROWS
-    # row, flip, side
+    # row, side, orientation; the bottom side's rows mirrored
     set pitch_rail [expr {[dict get $unit_y vdd] - [dict get $unit_y vss]}]
     set rows {}
-    foreach {row flipped side} {first 0 top second 1 bottom first 0 bottom second 1 top} {
+    foreach {row side orient} {first top 0 second bottom 180 first bottom h second top v} {
         set rail [expr {[dict get $unit_y vss] + [llength $rows] * $pitch_rail}]
-        if {$flipped} {
-            set origin [expr {$rail + [dict get $unit_y vdd]}]
-            layout_place kazrace_injector_$row 0 $origin v
-        } else {
-            set origin [expr {$rail - [dict get $unit_y vss]}]
-            layout_place kazrace_injector_$row 0 $origin
-        }
-        lappend rows [list $row $side [expr {$flipped ? -1 : 1}] $origin]
+        set sense [expr {$orient in {v 180} ? -1 : 1}]
+        set origin [expr {$rail - $sense * [dict get $unit_y [expr {$sense > 0 ? "vss" : "vdd"}]]}]
+        layout_place kazrace_injector_$row 0 $origin $orient
+        lappend rows [list $row $side $sense $origin]
     }
     set array_top [expr {[dict get $unit_y vss] * 2 + 4 * $pitch_rail}]
 
