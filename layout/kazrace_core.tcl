@@ -1012,7 +1012,7 @@ proc edge_rails {labels bottom top} {
 # KAZRACE_CORE
 # From the bottom: the injector rows, the arbiter with each side's code drivers beside it, and the
 # shadow. The top side's units sit in the outer rows and the bottom side's in the inner ones,
-# each side in one row as drawn and one flipped, so that both are centred on the array. Each path
+# each side in one row upright and one flipped, so that both are centred on the array. Each path
 # end rises on Metal3 from the bottom edge straight to its arbiter input and meets its own node
 # buses on the way. The code lines come down on Metal3 beside the rows, well clear of the path
 # ends, and the code buses reach out to them.
