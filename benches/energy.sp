@@ -71,6 +71,10 @@ xflag flag host 0 host_input
 xvalid valid host 0 host_input
 
 .option method=gear reltol=1e-4
+* The capacitor nodes of open injector units float behind their switches, held only by
+* leakage, and on the drawn core the operating point at slow fails on them. A 1e12 ohm shunt
+* on every node (at most 1.3 pA) gives them a path.
+.option rshunt=1e12
 
 * The macro starts in sleep with the gated rail collapsed, as at power-on. With the rail left
 * floating the operating point does not converge at the slow corner.

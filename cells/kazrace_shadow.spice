@@ -1,17 +1,18 @@
 .subckt kazrace_shadow arbiter_clock q qb main shadow flag response done vdd vss
 
 * DELAY LINE
-* Long-channel inverters set the shadow delay, about 370 ps at tt and 510 ps at slow. The
-* latch time constant grows faster than any gate delay towards slow, so the line is sized
-* for five time constants there and runs past 300 ps at tt.
+* Two long-channel inverters and four short ones set the shadow delay. It must exceed five
+* latch time constants at every corner, which is tightest at slow (about 460 ps). The drawn
+* core's wiring lengthens every stage, so the line is sized on the extraction, where four
+* long-channel stages gave 845 ps at slow and pushed the settle time to 1.89 ns.
 xd1n delay1 arbiter_clock vss vss sg13_lv_nmos w=0.3u l=0.3u
 xd1p delay1 arbiter_clock vdd vdd sg13_lv_pmos w=0.45u l=0.3u
 xd2n delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.3u
 xd2p delay2 delay1 vdd vdd sg13_lv_pmos w=0.45u l=0.3u
-xd3n delay3 delay2 vss vss sg13_lv_nmos w=0.3u l=0.3u
-xd3p delay3 delay2 vdd vdd sg13_lv_pmos w=0.45u l=0.3u
-xd4n delay4 delay3 vss vss sg13_lv_nmos w=0.3u l=0.3u
-xd4p delay4 delay3 vdd vdd sg13_lv_pmos w=0.45u l=0.3u
+xd3n delay3 delay2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd3p delay3 delay2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xd4n delay4 delay3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd4p delay4 delay3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xd5n delay5 delay4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd5p delay5 delay4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 xd6n shadow_clock delay5 vss vss sg13_lv_nmos w=1u l=0.13u

@@ -693,7 +693,7 @@ proc kazrace_shadow_rows {} {
     set delay {
         {t {} {} _arbiter_clock}
         {t delay1 delay1} {g arbiter_clock arbiter_clock 0.3 0.45 0.3} {t vss vdd} {g delay1 delay1 0.3 0.45 0.3} {t delay2 delay2}
-        {t delay3 delay3} {g delay2 delay2 0.3 0.45 0.3} {t vss vdd} {g delay3 delay3 0.3 0.45 0.3} {t delay4 delay4}
+        {t delay3 delay3} {g delay2 delay2 0.3 0.45} {t vss vdd} {g delay3 delay3 0.3 0.45} {t delay4 delay4}
         {t delay5 delay5} {g delay4 delay4 0.3 0.45} {t vss vdd} {g delay5 delay5 0.5 0.75} {t shadow_clock shadow_clock}
         {g delay5 delay5 0.5 0.75} {t vss vdd}
     }

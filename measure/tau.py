@@ -61,14 +61,17 @@ def resolution(waves):
     clock = waves["v(xcore.arbiter_clock)"].first_crossing(rail / 2, "rise", max(arrival_top, arrival_bottom))
     shadow_clock = waves["v(xcore.xshadow.shadow_clock)"].first_crossing(rail / 2, "rise", clock)
 
-    # q - qb is negative once the top path has won
+    # q - qb is negative once the top path has won. The resolution time is taken from the later
+    # input, since at tt the latch can settle a 0.5 ps race before the arbiter clock rises; the
+    # reference only shifts every time alike and leaves the slope as it is.
+    later = max(arrival_top, arrival_bottom)
     difference = waves["v(xcore.q)"] - waves["v(xcore.qb)"]
-    if abs(difference.at(clock)) >= rail / 2:
-        raise MeasureError(f"the latch had resolved before the arbiter clock at {skew * 1e12:.4g} ps")
+    if abs(difference.at(later)) >= rail / 2:
+        raise MeasureError(f"the latch had resolved before the later input at {skew * 1e12:.4g} ps")
     magnitude = [abs(value) for value in difference.value]
     resolved = None
     for index, when in enumerate(difference.time):
-        if when > clock and magnitude[index] >= rail / 2:
+        if when > later and magnitude[index] >= rail / 2:
             before, after = magnitude[index - 1], magnitude[index]
             earlier = difference.time[index - 1]
             resolved = earlier + (rail / 2 - before) / (after - before) * (when - earlier)
@@ -76,7 +79,7 @@ def resolution(waves):
     if resolved is None:
         raise MeasureError(f"the latch never resolved at {skew * 1e12:.4g} ps")
     winner = 1 if difference.at(difference.time[-1]) < 0 else -1
-    return skew, resolved - clock, shadow_clock - clock, winner
+    return skew, resolved - later, shadow_clock - clock, winner
 
 
 def slope(points):
@@ -103,7 +106,7 @@ def measure(races, flip=0.0):
                                f"{distance:+.4g} ps from the flip")
         results.append((launch, skew, time, delay))
         print(f"launch {launch:.4g} ps ({distance:+.4g} ps from the flip): skew {skew * 1e12:.4g} ps at the core "
-              f"inputs, resolved {time * 1e12:.1f} ps after the arbiter clock, shadow delay {delay * 1e12:.1f} ps",
+              f"inputs, resolved {time * 1e12:.1f} ps after the later input, shadow delay {delay * 1e12:.1f} ps",
               file=sys.stderr)
 
     distances = sorted(abs(launch - flip) for launch, _, _, _ in results)

@@ -98,9 +98,9 @@ class BadInput(unittest.TestCase):
         with self.assertRaises(MeasureError):
             measure(races)
 
-    def test_latch_resolved_before_the_clock_fails(self):
+    def test_latch_resolved_before_the_later_input_fails(self):
         races = sweep(50 * PS)
-        races[0] = (0.5, latch(0.5, 50 * PS, split_at_clock=0.8))
+        races[0] = (0.5, latch(0.5, 50 * PS, split_at_clock=30.0))
         with self.assertRaises(MeasureError):
             measure(races)
 
