@@ -58,16 +58,21 @@ xfhn1 flag_hold_n flag_gated vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * VALID FLIP-FLOP
 * Its data input is always 1, so the master stage is left out and the slave is loaded through an nMOS alone.
-* It is clocked by done through four long-channel inverters, so that valid reaches the pin after
-* response and flag at every corner.
-xvd1n valid_clock1 done_local vss vss sg13_lv_nmos w=0.3u l=0.3u
-xvd1p valid_clock1 done_local vdd vdd sg13_lv_pmos w=0.45u l=0.3u
-xvd2n valid_clock2 valid_clock1 vss vss sg13_lv_nmos w=0.3u l=0.3u
-xvd2p valid_clock2 valid_clock1 vdd vdd sg13_lv_pmos w=0.45u l=0.3u
-xvd3n valid_clock_b valid_clock2 vss vss sg13_lv_nmos w=0.3u l=0.3u
-xvd3p valid_clock_b valid_clock2 vdd vdd sg13_lv_pmos w=0.45u l=0.3u
-xvd4n valid_clock valid_clock_b vss vss sg13_lv_nmos w=0.3u l=0.3u
-xvd4p valid_clock valid_clock_b vdd vdd sg13_lv_pmos w=0.45u l=0.3u
+* It is clocked by done through six long-channel inverters, so that valid reaches the pin after
+* response and flag at every corner and crossing. Four inverters of 0.3 um left the response pin
+* mid-rail as valid rose at the hot crossings.
+xvd1n valid_clock1 done_local vss vss sg13_lv_nmos w=0.3u l=0.5u
+xvd1p valid_clock1 done_local vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+xvd2n valid_clock2 valid_clock1 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xvd2p valid_clock2 valid_clock1 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+xvd3n valid_clock3 valid_clock2 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xvd3p valid_clock3 valid_clock2 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+xvd4n valid_clock4 valid_clock3 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xvd4p valid_clock4 valid_clock3 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+xvd5n valid_clock_b valid_clock4 vss vss sg13_lv_nmos w=0.3u l=0.5u
+xvd5p valid_clock_b valid_clock4 vdd vdd sg13_lv_pmos w=0.45u l=0.5u
+xvd6n valid_clock valid_clock_b vss vss sg13_lv_nmos w=0.3u l=0.5u
+xvd6p valid_clock valid_clock_b vdd vdd sg13_lv_pmos w=0.45u l=0.5u
 xvsn valid_slave valid_clock vss vss sg13_lv_nmos w=0.3u l=0.13u
 xvon valid_gated valid_slave vss vss sg13_lv_nmos w=0.3u l=0.13u
 xvop valid_gated valid_slave vdd vdd sg13_lv_pmos w=0.45u l=0.13u

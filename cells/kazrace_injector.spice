@@ -31,7 +31,7 @@ xtp4 code4_t code4_b vdd vdd sg13_lv_pmos w=7.2u l=0.13u
 * the code, as each unit slows an edge already slowed by the others, and the largest step is at
 * ss, 1.08 V, 85 C. On the extracted core the capacitor node carries about 1 fF of wiring and the
 * capacitor is near threshold at the node's mid-point, so the capacitor sets only part of the step:
-* with codes set 1 ns ahead, a 0.4 um one gave 4.4 ps there and 0.25 um gives 3.4 ps. A 0.3 um
+* with codes set 1.2 ns ahead, a 0.4 um one gave 4.4 ps there and 0.25 um gives 3.5 ps. A 0.3 um
 * capacitor behind a wider switch gave two reversals at the fast corner, so the switch stays at 0.3 um.
 
 * BIT 0

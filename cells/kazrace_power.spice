@@ -95,8 +95,12 @@ xivn1 valid_nand valid_gated valid_isolate vss sg13_lv_nmos w=0.5u l=0.13u
 xivn2 valid_isolate valid_latch vss vss sg13_lv_nmos w=0.5u l=0.13u
 xivp1 valid_nand valid_gated vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xivp2 valid_nand valid_latch vdd vdd sg13_lv_pmos w=0.15u l=0.3u
+* The valid pin's pull-up is the weakest of the three outputs, so that valid rises after response
+* and flag at every corner. At the hot crossings the always-on valid latch, not the gated valid
+* flip-flop, sets the edge, so the margin is kept here. Two long-channel inverters in front of
+* it did the same but raised the sleep current at the fast corner from 13 to 20 nA.
 xivon valid valid_nand vss vss sg13_lv_nmos w=0.5u l=0.13u
-xivop valid valid_nand vdd vdd sg13_lv_pmos w=1u l=0.3u
+xivop valid valid_nand vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 
 * WIRE LOADS, ESTIMATED
 cwready ready vss 2f

@@ -124,3 +124,81 @@ Minor
    * - The race bench is the floor of CI time.
      - Eight responses, 10 ps maximum time step.
      - CI time, recorded in the README
+
+Review of the first cut
+-----------------------
+
+The landed netlists, benches and measurement scripts of the first cut were read against the specification,
+and its CI run was repeated on a clean clone. Each finding below names its failing case. Runs named here are
+the CI run recorded in the README and the runs outside CI recorded in doc/corners.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The flag never carries a 1 and the flag pin is never judged, so a flag pin stuck at either level passes
+       every bench.
+     - serious
+     - The race bench judges the flag pin (main xor shadow as registered) and the response pin (shadow when
+       flagged) at every host sample. A new strike bench drains 200 fC from the high latch node between the
+       main sampler's decision and the shadow clock, and requires flag 1 and response equal to shadow at the
+       pins at the host's sample.
+     - race.wrong_responses at three corners on two samples; strike.strike_errors (own row) at three corners;
+       unit tests for a flag pin stuck low and high and a response that follows main when flagged.
+   * - At the slow corner the main sampler follows the latch, so no skew makes main and shadow disagree.
+     - serious
+     - A third attempt at a main decision on the difference at the clock edge (bottom-plate sampling onto MOS
+       capacitors, then track and hold onto the comparator's gates) did not open a window. Both variants are
+       recorded in doc/failures.md. The samplers are unchanged.
+     - arbiter_offset.disagree_errors stays listed with its best figure; the flag's 1 is carried by the strike
+       row.
+   * - The injector's largest step is 4.02 ps at ss, 1.08 V, 85 C.
+     - serious
+     - A 0.25 um capacitor, local code drivers scaled with the unit count, and codes set 1.2 ns ahead of the
+       race in the bench, sized on the extracted core.
+     - injector rows at three corners, own rows injector_step_max_hot (ss, 1.08 V, 85 C) and
+       injector_step_min_cold (ff, 1.32 V, -40 C), all on the extracted core.
+   * - The arbiter and injector benches stop at ss, 1.32 V, -40 C.
+     - serious
+     - The always-on latches start in their state after a release from sleep, and every core bench carries a
+       1e12 ohm shunt for the floating capacitor nodes of open injector units.
+     - arbiter and injector benches at ss, 1.32 V, -40 C (doc/corners.md).
+   * - The energy figure is printed whether or not the macro raced.
+     - serious
+     - measure/energy.py fails unless every integrated cycle has exactly one done rise and valid is high at
+       its closing clk rise.
+     - energy row at tt on two samples; unit tests for a missing done, two dones in a cycle and valid low.
+   * - The wake bench races an exact tie and never reads the response.
+     - serious
+     - The first race after release has a code of +8 steps on the bottom path, and the response pin must be
+       at full level with the expected sign as valid rises. Releases 0.1 ns before and just after a clk rise
+       are both run. This found the response pin 67 to 88 ps behind valid, mended by wider response and flag
+       isolation gates and a valid flip-flop clocked four inverters after done.
+     - own rows wake_phases, wake_response and early_valid at both release phases.
+
+.. list-table:: Minor findings
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The latch time constant was fitted over one decade of growth, not measured as the metastability
+       slope.
+     - The tau bench bisects the decision's flip and races at 0.5, 0.1 and 0.02 ps beyond it. tau is the
+       resolution time per unit of ln(1/skew), and the shadow delay must exceed five of it at every corner.
+     - own rows arbiter_tau (slow) and shadow_margin (three corners).
+   * - The arbiter measurement printed a settle time when the response never left its preset level.
+     - measure/arbiter.py fails there.
+     - unit test; arbiter rows.
+   * - done_margin_ns was printed and held by nothing.
+     - Own row done_margin, at least 0 over the fourteen skews of the sweep.
+     - done_margin at three corners.
+   * - The README's path delay and skew sigma came from a deck outside the repository.
+     - benches/chain.sp prints path delay, stage delay and the skew at the path ends, nominal and on mismatch
+       samples. It runs outside CI from the sweep configuration.
+     - chain bench, README budget table.
