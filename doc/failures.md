@@ -193,3 +193,35 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   the whole cell.
 - Fix: the NAND latch, the main sampler's input pair and the completion gates drawn as one cluster
   at the centre line, q and qb on short Metal1 (2.6 fF each), path ends 3.1 fF.
+
+## Drawn core slower than its schematic
+- Seen: on the first assembled core the path ends rose in about 400 ps at slow, the arbiter clock in
+  300 ps, and the shadow clock had not risen 1.2 ns after the arbiter clock. The arbiter bench gave no
+  figure at slow, and done did not rise within 4 ns.
+- Cause: wiring that the schematic did not estimate. The injector array put 54 fF on each path end, the
+  row layouts of the arbiter and shadow put 50 fF on the arbiter clock, 30 fF on the last delay node and
+  28 fF on the sense nodes. Every internal stage was sized on its device loads alone.
+- Fix: the injector rows of each side folded about the centre line with short node buses (18 fF on each
+  path end, matched within 0.005%), the arbiter and shadow redrawn as compact rows with short tracks
+  (arbiter clock 12 fF, delay nodes 1.8 to 2.6 fF), and the shadow delay line shortened by two
+  long-channel stages, since with four of them the drawn core's shadow delay was 845 ps at slow and the
+  settle time 1.89 ns. The shadow delay is now 727 ps at slow against five time constants of 461 ps.
+
+## Latch time constant against a drawn core's offset
+- Seen: the tau bench on the drawn core at slow decided against its 0.02 ps race.
+- Cause: the drawn core has an offset of its own (0.04 to 0.07 ps at slow), larger than the smallest
+  skew of the slope.
+- Fix: the bench bisects the decision's flip first and races at 0.5, 0.1 and 0.02 ps beyond it. The
+  resolution time is taken from the later input, since at tt a 0.5 ps race resolved before the arbiter
+  clock rose.
+
+## A wrong response on a held-out mismatch sample
+- Seen: `make race-samples` (ten mismatch samples at tt, drawn core) gave one wrong response in 60
+  code-0 races: sample 9 answered 1 for a skew of -1.50 ps at the core inputs. Samples 1 and 2, which CI
+  runs, were right.
+- Cause, by estimate: the core's random offset. The latch input pair sees the path end rising at a few
+  mV/ps on the drawn core, so a few mV of threshold mismatch in it moves the decision by about a
+  picosecond. The schematic's two samples at tt had offsets of 0.35 and 0.89 ps before the layout added
+  18 fF to each path end.
+- Open: a faster path-end edge (a stronger last stage) or a larger latch input pair would cut it. It is
+  listed in the pending list with this figure.
