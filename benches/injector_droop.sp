@@ -3,7 +3,7 @@ injector_droop: two cores on rails of their own, one fed by two chain-end stages
 .include cells/kazrace_core.spice
 
 .param race=0.3n
-.param period=2.5n
+.param period=4n
 
 * SUPPLY AND HEADERS
 vdd vdd 0 {vdd}
@@ -58,7 +58,9 @@ rinj_bottom4 inj_bottom4_host inj_bottom4 200
 .ic v(xracing_core.xshadow.hold_top)=0 v(xracing_core.xshadow.hold_bottom)={vdd}
 
 .save v(launch_source) v(quiet_rail) v(racing_rail) v(quiet_top) v(quiet_bottom) v(racing_top) v(racing_bottom) v(inj_top0) v(inj_top1) v(inj_top2) v(inj_top3) v(inj_top4) v(inj_bottom0) v(inj_bottom1) v(inj_bottom2) v(inj_bottom3) v(inj_bottom4)
-.tran 1p {10*period+1n} 0 5p
+* ten launches: the last race reaches the path ends about 2.1 ns after it at slow, and the run ends
+* before an eleventh launch.
+.tran 1p {race+9*period+2.4n} 0 5p
 
 .control
 run

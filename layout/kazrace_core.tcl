@@ -1150,6 +1150,7 @@ foreach row {first second} {
     unit_row $row
 }
 kazrace_core_draw
+cellname delete (UNNAMED)
 writeall force
 gds write kazrace_core
 quit -noprompt

@@ -225,3 +225,12 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   18 fF to each path end.
 - Open: a faster path-end edge (a stronger last stage) or a larger latch input pair would cut it. It is
   listed in the pending list with this figure.
+
+## Droop bench raced on changing codes
+- Seen: the droop bench stopped at slow with no arrival of the last race, and once mended, the quiet
+  core's step at the carry into bit 4 was 0.77 ps at ss, 1.08 V, 85 C while the racing core's was 3.08 ps.
+- Cause: the run ended before the last race reached the path ends at slow, and each code was set 0.3 ns
+  before its launch, so the quiet core, two stages from the source, raced while the code drivers and
+  the units' switches were still moving. The racing core, a whole chain later, did not.
+- Fix: a race every 4 ns with each code set 1.4 ns ahead, after the racing core's previous race has
+  arrived, and a run that ends after the tenth race at slow and before an eleventh launch.
