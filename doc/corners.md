@@ -64,3 +64,18 @@ The injector bench feeds the core from two chain-end stages on a rail of its own
 checks that this stands for the macro. It races two cores side by side, one behind two stages and one at
 the end of a whole racing chain, each on its own gated rail, at the codes around 0 and at the carries into
 bit 4.
+The run was made on commit ea05bcd. The step is the skew change between two adjacent signed codes at the
+core inputs, and the shift is the difference between the racing and the quiet core's step.
+
+| figure | tt | slow | fast | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
+|---|---|---|---|---|---|
+| largest step shift (ps) | 0.072 | 0.061 | 0.039 | 0.112 | 0.088 |
+| racing core's steps (ps) | 2.07 to 2.75 | 2.44 to 2.87 | 1.87 to 2.02 | 2.86 to 3.48 | 1.49 to 1.85 |
+| skew drift at codes -31 and +31 (ps) | 0.97 | 1.51 | 0.50 | 1.63 | 0.31 |
+| rail droop, quiet and racing core (mV) | 9.7, 19.2 | 6.2, 19.0 | 13.1, 20.8 | 7.2, 19.9 | 11.6, 18.1 |
+
+The racing chain moves no step by more than 0.1 ps except at ss, 1.08 V, 85 C, where the step from -16
+to -15 is 0.11 ps smaller under the racing chain (3.48 ps against 3.59 ps). That shift lowers the
+largest step, so the injector bench's 4 ps row errs on the safe side there. The skew at the ends of the
+code range moves by up to 1.6 ps, which shifts the whole injector range and not its steps. The item
+stays listed as injector_droop. A slow run takes about 19 minutes, which is why the bench runs outside CI.
