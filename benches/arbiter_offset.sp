@@ -67,7 +67,8 @@ setplot const
 * decision ends the search, and the record then shows no flip. Each bracket is halved down
 * to the resolution, and while the two still overlap their common part is halved down to
 * the finest step. A disagreement window narrower than 1e-3 ps would lie far inside the
-* thermal jitter of a race, so the search stops there.
+* thermal jitter of a race, so the search stops there. Each race runs to 2.8 ns, because the
+* shadow sampler of the drawn core decides at about 2.3 ns at slow.
 let span = 20
 let resolution = 2e-3
 let finest = 1e-3
@@ -132,7 +133,7 @@ while searching gt 0
   if searching gt 0
     alterparam launch_ps = $&probe
     reset
-    tran 1p 2.2n 0 10p
+    tran 1p 2.8n 0 10p
     let last = length(v(vgated)) - 1
     let rail = v(vgated)[last]
     let main_bit = v(xcore.main)[last] gt rail / 2
@@ -163,7 +164,7 @@ let midway = (low_main + high_main + low_shadow + high_shadow) / 4
 echo "midway $&midway" >> bisect.txt
 alterparam launch_ps = $&midway
 reset
-tran 1p 2.2n 0 10p
+tran 1p 2.8n 0 10p
 wrdata offset.txt v(vgated) v(in_top) v(in_bottom) v(xcore.q) v(xcore.qb) v(xcore.arbiter_clock) v(xcore.main) v(xcore.shadow) v(response_core) v(flag_core) v(done)
 .endc
 .end

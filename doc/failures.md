@@ -234,3 +234,12 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   the units' switches were still moving. The racing core, a whole chain later, did not.
 - Fix: a race every 4 ns with each code set 1.4 ns ahead, after the racing core's previous race has
   arrived, and a run that ends after the tenth race at slow and before an eleventh launch.
+
+## Offset bench read the shadow before it decided
+- Seen: in the CI run of commit 10d5e74 the arbiter_offset bench failed at slow with "main flip bracketed
+  only to 2 ps". The shadow read 0 at a skew of +20 ps.
+- Cause: each race ran to 2.2 ns. On the drawn core at slow the shadow sampler decides at about 2.3 ns,
+  so the search saw no shadow flip and stopped on the main bracket of the first two races.
+- Fix: each race runs to 2.8 ns. The nominal offset row moved to the drawn core's own configuration
+  (core_offset bench), as planned once the core was drawn, and the arbiter_offset bench now serves the
+  disagreement row on mismatch samples.
