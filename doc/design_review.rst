@@ -176,9 +176,11 @@ the CI run recorded in the README and the runs outside CI recorded in doc/corner
      - serious
      - The first race after release has a code of +8 steps on the bottom path, and the response pin must be
        at full level with the expected sign as valid rises. Releases 0.1 ns before and just after a clk rise
-       are both run. This found the response pin 67 to 88 ps behind valid, mended by wider response and flag
-       isolation gates and a valid flip-flop clocked four inverters after done.
-     - own rows wake_phases, wake_response and early_valid at both release phases.
+       are both run. This found the response pin 67 to 88 ps behind valid, and again at mid-rail as valid rose
+       at the hot crossings. It was mended by wider response and flag isolation gates, a weaker valid pull-up
+       at the pin, and a valid flip-flop clocked six long-channel inverters after done.
+     - own rows wake_phases, wake_response and early_valid at both release phases, and wake_response_hot at
+       ss, 1.08 V, 85 C.
 
 .. list-table:: Minor findings
    :header-rows: 1

@@ -3,16 +3,18 @@
 kazrace is a delay-race arbiter PUF macro for IHP SG13G2. Once per 20 ns clock cycle a rising edge races
 down two paths of 16 transmission-gate switch stages, each steered straight or crossed by one challenge bit,
 and a cross-coupled NAND arbiter decides which edge arrived first. The response is 1 when the top edge wins.
-A Razor-style shadow sampler reads the arbiter again 300 ps after the main sampler. When the two disagree,
-the error flag is raised and the shadow decision is sent out in place of the main one. For production test,
-a 5-bit binary-weighted skew injector of MOS gate capacitors on each path end shifts the skew in 63 signed
-steps. Every device in the race path is a 1.2 V sg13_lv device, and a thick-oxide sg13_hv pMOS header
-switches the gated rail off in sleep.
+A Razor-style shadow sampler reads the arbiter again some 470 ps after the main sampler at tt (over five
+latch time constants at every corner). When the two disagree, the error flag is raised and the shadow
+decision is sent out in place of the main one. For production test, a 5-bit binary-weighted skew injector
+of MOS gate capacitors on each path end shifts the skew in 63 signed steps. Every device in the race path
+is a 1.2 V sg13_lv device, and a thick-oxide sg13_hv pMOS header switches the gated rail off in sleep. The
+core (both injectors, the arbiter and the shadow) is drawn in Magic, and every bench simulates its
+extraction.
 
 ```
             c0..c15                          inj_top0..4     inj_bottom0..4
                |                                  |                |
-clk ---+--> control --launch--> chain ==path_top==>+---- core -----------------------+
+clk ---+--> control --launch--> chain ==path_top==>+---- core (drawn) ---------------+
        |      ^  |    16 stages      ==path_bottom=>| injector_top   injector_bottom  |
        |      |  |                                  | arbiter  -->  shadow, flag, mux |
        |      |  +<------ response_core, flag_core, done --------------------------+
@@ -23,48 +25,67 @@ sleep -+--> power (always on): hv pMOS header, ready latch, valid latch, isolati
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), in the `signoff run` of `.ci/run` on a fresh
-clone of main on 2026-12-22. Mismatch rows ran on two fixed-seed samples, and the worst corner or sample is
-given. Rows that the specification holds on the extracted core are met here on the schematic only.
+The figures below come from the CI run of main at commit 8f4bcd8 on a fresh clone with an empty HOME,
+on 2026-12-23 (`.ci/run`, 24.5 minutes of wall time on 8 cores). Every bench in `signoff/kazrace.toml`
+simulates the extracted core (parasitics "c") with the chain, control and power blocks as schematics.
+Mismatch rows ran on two fixed-seed samples. The worst corner, sample or condition is given.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | function_typical (wrong responses) | 0 | 0 | tt, both samples | met |
 | function_corners (wrong responses) | 0 | 0 | tt, slow, fast, both samples | met |
-| response_time | at most 20 ns | 15.94 ns | slow, sample 1 | met |
-| arbiter_settle | at most 2 ns | 1.064 ns | slow, skew -20 ps | met |
+| response_time | at most 20 ns | 17.04 ns | slow, sample 2 | met |
+| arbiter_settle | at most 2 ns | 1.770 ns | slow, skew 10 ps | met |
 | arbiter_flag (flag errors) | 0 | 0 | 14 skews, three corners | met |
-| sleep_leakage | at most 50 nA | 11.2 nA | fast | met |
-| wake_time | at most 50 ns | 35.86 ns | slow | met |
-| energy | at most 5 pJ | 1.62 pJ | tt, sample 2 | met |
-| injector_step_min | at least 1 ps | 2.03 ps | tt | met |
-| injector_step_max | at most 4 ps | 3.29 ps | tt | met |
+| sleep_leakage | at most 50 nA | 12.8 nA | fast | met |
+| wake_time | at most 50 ns | 37.73 ns | slow | met |
+| energy | at most 5 pJ | 1.70 pJ | tt, sample 2 | met |
+| injector_step_min | at least 1 ps | 1.70 ps | fast | met |
+| injector_step_max | at most 4 ps | 2.92 ps | slow | met |
 | injector_monotonic (reversals) | 0 | 0 | three corners | met |
-| skew_spread (own) | at least 5 ps | 7.87 ps | slow, sample 2 | met |
-| arbiter_tau (own) | at most 100 ps | 92.4 ps | slow, skew 0.5 ps | met |
-| arbiter_offset (own) | within 0.5 ps | 0.0016 ps | slow | met |
-| disagree_errors (own) | 0 | 3 | every corner and sample | missed, pending |
-| early_valid (own) | 0 | 0 | three corners | met |
-| race_droop (own) | at most 60 mV | 24.0 mV | fast, sample 2 | met |
+| injector_step_max_hot (own) | at most 4 ps | 3.48 ps | ss, 1.08 V, 85 C | met |
+| injector_step_min_cold (own) | at least 1 ps | 1.41 ps | ff, 1.32 V, -40 C | met |
+| arbiter_tau (own) | at most 100 ps | 92.3 ps | slow | met |
+| shadow_margin (own) | at least 0 | 265 ps | slow | met |
+| strike_errors (own) | 0 | 0 | three corners, skews of +20 and -20 ps, 200 fC | met |
+| disagree_errors (own) | 0 | 3 | tt, both samples | missed, pending |
+| skew_spread (own) | at least 5 ps | 7.07 ps | tt, sample 1 | met |
+| race_droop (own) | at most 60 mV | 24.6 mV | fast, sample 1 | met |
+| done_margin (own) | at least 0 | 0.40 ns | fast, skew 50 ps | met |
+| early_valid (own) | 0 | 0 | three corners, both release phases | met |
+| wake_phases (own) | at most 50 ns | 37.93 ns | slow, release 0.1 ns before a clk rise | met |
+| wake_response (own) | 0 | 0 | three corners, both release phases | met |
+| wake_response_hot (own) | 0 | 0 | ss, 1.08 V, 85 C, both release phases | met |
+| core_start_slow_high_supply (own) | at most 2 ns | 1.016 ns | ss, 1.32 V, -40 C, skew 0.5 ps | met |
 | uniqueness, model_path_delay, model_skew, stable_bit_flips | | not measured | | the model is not built yet |
 | sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup, sequencer_hold | | not measured | | the sequencer is not built yet |
 
-The verdict is SIGNOFF OPEN. The whole run took 24 minutes of wall time on 8 cores (the run at commit 45d09ba; the next commit only dropped a pending row under the stretch row, and its own CI run repeated the spec check).
+The verdict of `signoff/kazrace.toml` is SIGNOFF OPEN, with 24 of 33 items passed. The drawn core's own
+configuration, `signoff/kazrace_core.toml`, gave SIGNOFF PASS in the same run:
+
+| item | limit | figure | status |
+|---|---|---|---|
+| DRC (kit's KLayout deck) | no marker | none | met |
+| LVS against the core's subcircuits | match | match | met |
+| arbiter_offset, extracted core alone | within 0.5 ps | 0.044 ps at slow (0.015 to 0.044 ps over three corners) | met |
+| fault long_arbiter_input | caught | offset 2.53 to 4.64 ps | caught |
 
 ## Set-up and use
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `PDK_ROOT`, GNU make,
-Python 3 and the sign-off command `signoff`, which holds every figure to the specification. Only a run
-whose last line is SIGNOFF PASS is signed off. Until the whole specification is built the verdict is
-SIGNOFF OPEN, and the open items are listed in `signoff/pending`.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `PDK_ROOT`, Magic,
+Netgen and KLayout for the core layout, GNU make, Python 3, and the sign-off command `signoff`, which holds
+every figure to the specification and runs DRC, LVS and extraction on the drawn core. Only a run whose
+last line is SIGNOFF PASS is signed off. Until the whole specification is built the verdict is not a
+pass, and the open items are listed in `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
 | `make macro` | the main job: the whole macro at the typical corner, eight responses on two mismatch samples |
-| `.ci/run` | installs what is missing, prints `signoff/pending`, then runs `make test`: the unit tests of the measurement scripts and `signoff run` on each configuration in `signoff/` |
+| `.ci/run` | checks the tools, prints `signoff/pending`, then runs `make test`: the unit tests of the measurement scripts, the core layout, and `signoff run` on each configuration in `signoff/` |
 
-Other targets: `make bench BENCH=arbiter CORNER=slow SAMPLES=0` runs one bench at one corner, and
-`make unit` runs the unit tests alone.
+Other targets are `make bench BENCH=arbiter CORNER=slow SAMPLES=0` (one bench at one corner), `make unit`
+(the unit tests alone), `make layout` (the core layout into `build/layout/`), `make figure` (the layout
+plot in `doc/`), and the sweeps outside CI described under Verification.
 
 ## Blocks
 
@@ -74,10 +95,10 @@ Each block is one hand-written SPICE subcircuit in `cells/`, named as the cell.
 |---|---|---|
 | kazrace_stage | gated | two transmission-gate 2:1 muxes, a restoring inverter on each output, the challenge complement |
 | kazrace_chain | gated | 16 stages in series, launch into both inputs of stage 0 |
-| kazrace_injector | gated | 31 units of a transmission-gate switch and an nMOS gate capacitor; bit k switches 2^k units |
-| kazrace_arbiter | gated | input buffers, NAND latch, completion gates for the arbiter clock, main sampler reading q against qb |
+| kazrace_injector | gated | local code drivers and 31 units of a transmission-gate switch and a 0.25 um nMOS gate capacitor; bit k switches 2^k units |
+| kazrace_arbiter | gated | NAND latch driven by the path ends, completion gates for the arbiter clock, main sampler reading q against qb |
 | kazrace_shadow | gated | delay line, shadow sampler reading q against qb, XOR flag, output mux, done |
-| kazrace_core | gated | both injectors, arbiter and shadow |
+| kazrace_core | gated | both injectors, arbiter and shadow (drawn) |
 | kazrace_control | gated | clock buffer, launch driver, output register for response and flag, valid flip-flop |
 | kazrace_power | always on | sg13_hv pMOS header and driver, gated-rail decoupling, ready and valid latches, output isolation |
 | kazrace | both | the macro |
@@ -95,39 +116,77 @@ Each block is one hand-written SPICE subcircuit in `cells/`, named as the cell.
 | valid | out | a response has been taken since wake |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+## Core layout
+
+`layout/kazrace_core.tcl` draws the core in Magic from the kit's device generators. The two halves are
+mirrored about the centre line. Both injectors' units sit in two rows folded about the centre with dummy
+units at the row ends, and in_top and in_bottom, like q and qb, are routed as mirrored pairs. Every port is
+labelled on metal in the top cell. `make layout` writes `build/layout/` only, and `make figure` draws
+`doc/kazrace_core.png` from its GDS with KLayout's Python module.
+
+![core layout](doc/kazrace_core.png)
+
+`signoff/kazrace_core.toml` runs DRC and LVS on the core and holds the nominal arbiter offset on the
+extracted core alone (core_offset bench, the core driven through 2 kohm, flip bisected to 0.01 ps). Its
+planted fault `tests/faults/long_arbiter_input.patch` detours in_top by about 40 um of Metal4, and the
+offset row must catch it. The extracted wiring is 18.1 fF on each path end (matched), 2.7 fF on q and qb
+and 11.9 fF on the arbiter clock (extraction with parasitics "c").
+
 ## Verification
 
 The benches in `benches/` are plain ngspice decks. The scripts in `measure/` read what a bench writes and
 print its figures, and their unit tests are in `tests/cases/`. `signoff/kazrace.toml` holds the benches and
-the project's own rows and includes the locked rows of the specification. The design review and its cases
-are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+the project's own rows and includes the locked rows of the specification. It lists kazrace_core with its
+layout, so every bench simulates the extracted core with the other blocks as schematics. The design review
+and its cases are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
 
 | bench | circuit | figures |
 |---|---|---|
 | race | whole macro, two mismatch samples, six code-0 challenges and two at steps of +16 and -16 | wrong_responses, response_time_ns, skew_spread_ps, droop_mv |
-| arbiter | core on the header-fed gated rail beside a racing chain, fed by two chain-end stages launched skew_ps apart | settle_ns, flag_errors, tau_ps, main, shadow, skew_measured_ps |
-| arbiter_offset | as arbiter; the decision flip bisected, and a skew between the main and shadow flips on a mismatch sample | offset_ps, disagree_errors |
+| arbiter | core on the header-fed gated rail beside a racing chain, fed by two chain-end stages launched skew_ps apart | settle_ns, flag_errors, done_margin_ns, main, shadow, skew_measured_ps, shadow_delay_ps |
+| tau | as arbiter; the decision flip bisected, then races at 0.5, 0.1 and 0.02 ps from it | tau_ps (resolution time per unit of ln(1/skew)), shadow_delay_ps, shadow_margin_ps, flip_ps |
+| strike | as arbiter at +20 and -20 ps; a 200 fC charge strike on the latch between the main and the shadow sample | strike_errors (flag pin not 1 or response pin not the shadow decision at the host's sample), strike_fc, main_to_strike_ps, strike_to_shadow_ps |
+| arbiter_offset | as arbiter; the main and shadow flips bisected on a mismatch sample and a race midway | disagree_errors, main_flip_ps, shadow_flip_ps |
 | injector | as arbiter; signed codes -31 to +31 | step_min_ps, step_max_ps, reversals |
 | sleep | whole macro in sleep, clock stopped | leakage_na, input_leakage_na |
-| wake | whole macro from the sleep operating point, rail collapsed, released at the worst clock phase | wake_ns, rail_at_release_v, rail_95_ns, early_valid |
+| wake | whole macro from the sleep operating point, rail collapsed, released 0.1 ns before and after a clk rise | wake_ns, rail_at_release_v, rail_95_ns, droop_mv, early_valid, response_errors |
 | energy | whole macro, codes 0, two mismatch samples, whole cycles | energy_pj, supply_pj, input_pj |
+| core_offset | the drawn core alone, driven through 2 kohm (`signoff/kazrace_core.toml`) | offset_ps |
+
+Two more benches run outside CI from `sweeps/kazrace.toml`: chain (the 16-stage path with its injector
+loads into the core, three challenges, nominal and on mismatch samples) and injector_droop (a core behind
+two chain-end stages beside a core at the end of a racing chain). The make targets below run the sweeps,
+and `doc/corners.md` records their results, the misses among them.
+
+| target | what it runs |
+|---|---|
+| `make crossings` | tau, strike, injector, sleep, wake, chain and the arbiter at 0.5 ps at the five crossings of the supply and temperature ranges |
+| `make injector-droop` | the droop bench at the three corners, at ss, 1.08 V, 85 C and at ff, 1.32 V, -40 C |
+| `make race-samples` | the race on ten mismatch samples at tt, with the wrong responses and the skew sigma at the core inputs |
 
 ## Budgets against the plan
 
-The schematic misses some of the plan's internal budgets while it meets the specification's limits. Each
-figure below is from a single bench run on the schematic, at the corner named.
+Where the drawn core or the chain misses one of the plan's internal budgets, the specification's limit
+behind it is still met.
 
 | quantity | budget | figure | run |
 |---|---|---|---|
-| path delay, 16 stages, tt | at most 1.0 ns | 0.995 ns | chain alone (a scratch deck, not in the repository), nominal, both injectors at code 0 |
-| path delay, slow | at most 2.0 ns | 2.13 ns | wake bench, slow, before the latch lost its input buffers |
-| skew sigma at the arbiter, tt | 5 to 10 ps | 7.4 ps | chain alone (the same scratch deck), 8 mismatch seeds, 3 challenges |
-| shadow delay, tt | 300 ps | 369 ps | arbiter bench in the CI run; drawn longer so that it stays above five time constants at slow (504 ps against 5 x 92 ps) |
-| NAND latch time constant, slow | at most 100 ps | 92.4 ps | arbiter bench in the CI run, slow, skew of 0.5 ps |
-| injector step, tt | 2.2 ps | 2.03 to 3.29 ps | injector bench in the CI run, tt |
-| wake, slow | at most 35 ns | 35.86 ns | wake bench in the CI run, slow |
+| stage delay, tt | 45 to 60 ps | 75 to 78 ps (missed) | chain bench, tt, nominal, three challenges, extracted core |
+| path delay, 16 stages, tt | at most 1.0 ns | 1.19 to 1.24 ns (missed) | the same run |
+| path delay, 16 stages, slow | at most 2.0 ns | 2.02 to 2.13 ns (missed) | chain bench, slow, nominal, extracted core |
+| random skew at the arbiter, 1 sigma, tt | 5 to 10 ps | 6.4 ps | chain bench, tt, 8 mismatch samples, 3 challenges; 5.8 ps over ten race samples (`doc/corners.md`) |
+| arbiter offset, extracted core | within 0.5 ps | 0.044 ps | core_offset in the CI run |
+| NAND latch time constant, slow | at most 100 ps | 92.3 ps | tau bench in the CI run |
+| challenge to valid response, 55% duty | at most 15 ns | 17.04 ns at slow (missed), 14.8 ns at tt | race bench in the CI run |
+| arbiter clock to full level, 0.5 ps, slow | at most 1.2 ns | 1.004 ns | arbiter bench in the CI run |
+| shadow delay | five time constants | 470 ps at tt, 728 ps at slow, 344 ps at fast | arbiter and tau benches in the CI run |
+| injector step | 2.2 ps tt, 1.5 to 3.2 ps over corners and crossings | 1.99 to 2.58 ps at tt; 1.41 ps at ff, 1.32 V, -40 C and 3.48 ps at ss, 1.08 V, 85 C (missed) | injector bench in the CI run |
+| energy per response, tt | at most 2 pJ | 1.70 pJ | energy bench in the CI run |
+| gated rail | 95% within 8 ns of release at slow, droop at most 60 mV | 6.87 ns, 24.6 mV | wake and race benches in the CI run |
+| wake, slow | at most 35 ns | 37.73 ns (missed) | wake bench in the CI run |
+| CI | at most 30 minutes on 8 cores | 24.5 minutes | the CI run |
 
 ## Not built yet
 
-The SystemVerilog model, the sequencer with its bench and flow, the core layout with its own configuration,
-and the planted faults are not built yet. They, and every row still unmet, are listed in `signoff/pending`.
+The SystemVerilog model, the sequencer with its bench and flow, the planted circuit and logic faults, and
+the datasheet are not built yet. They, and every row or check still unmet, are listed in `signoff/pending`.
