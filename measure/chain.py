@@ -1,7 +1,7 @@
 import os
 import sys
 
-from measure.waves import MeasureError, main, read_wrdata, report, run_dir
+from measure.waves import MeasureError, final_rail, main, read_races, read_wrdata, report, run_dir
 
 NEEDED = ["v(vgated)", "v(launch)", "v(xchain.top1)", "v(xchain.bottom1)", "v(path_top)", "v(path_bottom)"]
 
@@ -9,27 +9,16 @@ NEEDED = ["v(vgated)", "v(launch)", "v(xchain.top1)", "v(xchain.bottom1)", "v(pa
 MEASURED_STAGES = 15
 
 
+def challenge(text):
+    value = int(text)
+    if not 0 <= value < 1 << 16:
+        raise ValueError
+    return value
+
+
 def read_record(path):
     """Races as (challenge, waveform file name)."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no race record {path}")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    if not lines or lines[0] != "races at challenges":
-        raise MeasureError(f"{path}: first line is not the record's header")
-    races = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            if len(fields) != 3 or fields[0] != "race":
-                raise ValueError
-            challenge = int(fields[1])
-            if not 0 <= challenge < 1 << 16:
-                raise ValueError
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line")
-        races.append((challenge, fields[2]))
-    return races
+    return read_races(path, "races at challenges", challenge)[0]
 
 
 def single_edge(wave, threshold, edge):
@@ -41,13 +30,7 @@ def single_edge(wave, threshold, edge):
 
 def race(waves):
     """Path delay, skew at the path ends and stage delay of one race, in seconds."""
-    missing = [name for name in NEEDED if name not in waves]
-    if missing:
-        raise MeasureError("waves missing: " + ", ".join(missing))
-    rail_wave = waves["v(vgated)"]
-    rail = rail_wave.at(rail_wave.time[-1])
-    if rail <= 0:
-        raise MeasureError("gated rail is down at the end of the run")
+    rail = final_rail(waves, NEEDED)
     half = rail / 2
 
     # each stage inverts, so stage 0 answers the rising launch with a falling edge

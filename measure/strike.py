@@ -1,8 +1,8 @@
-import math
 import os
 import sys
 
-from measure.waves import MeasureError, main, read_wrdata, report, run_dir, supply
+from measure.waves import (MeasureError, core_arrivals, final_rail, finite, main, read_races, read_wrdata, report,
+                           run_dir, supply)
 
 NEEDED = ["v(vgated)", "v(clk)", "v(in_top)", "v(in_bottom)", "v(xcore.q)", "v(xcore.qb)", "v(xcore.arbiter_clock)",
           "v(xcore.xshadow.shadow_clock)", "v(xcore.main)", "v(xcore.shadow)", "v(done)", "v(response)", "v(flag)",
@@ -20,25 +20,7 @@ LEAST_SKEW = 5e-12
 
 def read_record(path):
     """Races as (launch skew in ps, waveform file name)."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no race record {path}")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    if not lines or lines[0] != "races at launch skews in ps":
-        raise MeasureError(f"{path}: first line is not the record's header")
-    races = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            if len(fields) != 3 or fields[0] != "race":
-                raise ValueError
-            skew = float(fields[1])
-            if not math.isfinite(skew):
-                raise ValueError
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line")
-        races.append((skew, fields[2]))
-    return races
+    return read_races(path, "races at launch skews in ps", finite)[0]
 
 
 def pulse(meter):
@@ -57,17 +39,10 @@ def pulse(meter):
 
 def judge(waves, vdd):
     """Reasons why one struck race is wrong, and the timing of its strike."""
-    missing = [name for name in NEEDED if name not in waves]
-    if missing:
-        raise MeasureError("waves missing: " + ", ".join(missing))
-    rail_wave = waves["v(vgated)"]
-    rail = rail_wave.at(rail_wave.time[-1])
-    if rail <= 0:
-        raise MeasureError("gated rail is down at the end of the run")
+    rail = final_rail(waves, NEEDED)
 
     # RACE
-    arrival_top = waves["v(in_top)"].first_crossing(rail / 2, "rise")
-    arrival_bottom = waves["v(in_bottom)"].first_crossing(rail / 2, "rise")
+    arrival_top, arrival_bottom = core_arrivals(waves, rail)
     skew = arrival_bottom - arrival_top
     if abs(skew) < LEAST_SKEW:
         raise MeasureError(f"skew of {skew * 1e12:.3g} ps at the core inputs has no clear winner")

@@ -2,7 +2,8 @@ import math
 import os
 import sys
 
-from measure.waves import MeasureError, main, read_wrdata, report, run_dir
+from measure.waves import (MeasureError, core_arrivals, final_rail, finite, main, read_races, read_wrdata, report,
+                           run_dir)
 
 NEEDED = ["v(vgated)", "v(in_top)", "v(in_bottom)", "v(xcore.q)", "v(xcore.qb)", "v(xcore.arbiter_clock)",
           "v(xcore.xshadow.shadow_clock)"]
@@ -14,49 +15,29 @@ SHADOW_TAUS = 5
 LEAST_RATIO = 2.0
 
 
+def flip_bracket(fields):
+    if len(fields) != 3:
+        raise ValueError
+    low, high = finite(fields[1]), finite(fields[2])
+    if high < low:
+        raise ValueError
+    return (low + high) / 2
+
+
 def read_record(path):
     """Races as (launch skew in ps, waveform file name), and the launch skew of the decision's flip."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no race record {path}")
-    races, flip = [], None
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    if not lines or lines[0] != "launch skews in ps":
-        raise MeasureError(f"{path}: first line is not the record's header")
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            if len(fields) == 3 and fields[0] == "flip":
-                low, high = float(fields[1]), float(fields[2])
-                if not (math.isfinite(low) and math.isfinite(high)) or high < low or flip is not None:
-                    raise ValueError
-                flip = (low + high) / 2
-                continue
-            if len(fields) != 3 or fields[0] != "race":
-                raise ValueError
-            skew = float(fields[1])
-            if not math.isfinite(skew):
-                raise ValueError
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line")
-        races.append((skew, fields[2]))
-    if flip is None:
-        raise MeasureError(f"{path}: no flip bracket")
-    return races, flip
+    races, others = read_races(path, "launch skews in ps", finite, {"flip": flip_bracket})
+    flips = others["flip"]
+    if len(flips) != 1:
+        raise MeasureError(f"{path}: {len(flips)} flip brackets, expected one")
+    return races, flips[0]
 
 
 def resolution(waves):
     """Skew at the core inputs, resolution time after the arbiter clock and shadow delay, all in seconds."""
-    missing = [name for name in NEEDED if name not in waves]
-    if missing:
-        raise MeasureError("waves missing: " + ", ".join(missing))
-    rail_wave = waves["v(vgated)"]
-    rail = rail_wave.at(rail_wave.time[-1])
-    if rail <= 0:
-        raise MeasureError("gated rail is down at the end of the run")
+    rail = final_rail(waves, NEEDED)
 
-    arrival_top = waves["v(in_top)"].first_crossing(rail / 2, "rise")
-    arrival_bottom = waves["v(in_bottom)"].first_crossing(rail / 2, "rise")
+    arrival_top, arrival_bottom = core_arrivals(waves, rail)
     skew = arrival_bottom - arrival_top
     clock = waves["v(xcore.arbiter_clock)"].first_crossing(rail / 2, "rise", max(arrival_top, arrival_bottom))
     shadow_clock = waves["v(xcore.xshadow.shadow_clock)"].first_crossing(rail / 2, "rise", clock)

@@ -1,25 +1,16 @@
 import os
 import sys
 
+from measure.injector import BOTTOM_PINS, TOP_PINS, code
 from measure.waves import MeasureError, main, read_wrdata, report, run_dir, supply
 
 COLLAPSED_SHARE = 0.1
 RAIL_SHARE = 0.95
-TOP_PINS = [f"v(inj_top{bit})" for bit in range(5)]
-BOTTOM_PINS = [f"v(inj_bottom{bit})" for bit in range(5)]
 
 
 def step(waves, when, vdd):
     """Signed injector step: positive delays the bottom path."""
-    codes = []
-    for pins in (TOP_PINS, BOTTOM_PINS):
-        value = 0
-        for bit, pin in enumerate(pins):
-            level = waves[pin].level(when, vdd)
-            if level is None:
-                raise MeasureError(f"{pin} is not at a full level at {when:g} s")
-            value += level << bit
-        codes.append(value)
+    codes = [code(waves, pins, when, vdd) for pins in (TOP_PINS, BOTTOM_PINS)]
     if codes[0] and codes[1]:
         raise MeasureError("injector codes on both paths")
     return codes[1] - codes[0]

@@ -160,6 +160,59 @@ def regeneration_tau(difference, low, high, start, stop=None):
     return (end - begin) / math.log(high / low)
 
 
+def read_races(path, header, key, others=None):
+    """Races of a bench's record as (key of the value, waveform file name), and its other lines.
+
+    others maps a line's first word to a reader of its fields; their values are returned by word.
+    Any reader, key included, raises ValueError on a line it cannot read.
+    """
+    others = others or {}
+    if not os.path.isfile(path):
+        raise MeasureError(f"no race record {path}")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or lines[0] != header:
+        raise MeasureError(f"{path}: first line is not the record's header")
+    races, found = [], {word: [] for word in others}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            if fields and fields[0] in others:
+                found[fields[0]].append(others[fields[0]](fields))
+                continue
+            if len(fields) != 3 or fields[0] != "race":
+                raise ValueError
+            races.append((key(fields[1]), fields[2]))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line")
+    return races, found
+
+
+def finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError
+    return value
+
+
+def final_rail(waves, needed):
+    """The gated rail at the end of a run that wrote every wave a measurement needs."""
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise MeasureError("waves missing: " + ", ".join(missing))
+    rail_wave = waves["v(vgated)"]
+    rail = rail_wave.at(rail_wave.time[-1])
+    if rail <= 0:
+        raise MeasureError("gated rail is down at the end of the run")
+    return rail
+
+
+def core_arrivals(waves, rail):
+    """First rise of each core input through half the rail, top and bottom, in seconds."""
+    return (waves["v(in_top)"].first_crossing(rail / 2, "rise"),
+            waves["v(in_bottom)"].first_crossing(rail / 2, "rise"))
+
+
 # REPORTING
 
 def report(name, value):

@@ -1,4 +1,9 @@
-from measure.waves import Wave
+import os
+import subprocess
+import sys
+import tempfile
+
+from measure.waves import MeasureError, Wave
 
 
 def edges(start_level, changes, vdd, ramp=20e-12):
@@ -44,3 +49,33 @@ def write_wrdata(path, wave_map):
         for index, when in enumerate(grid):
             handle.write(" ".join(f"{value:.10e}" for value in
                                   [when] + [wave_map[name].value[index] for name in names]) + "\n")
+
+
+def write_races(folder, record, lines, races):
+    """A bench's race record, its header and other lines first, and one waveform file a race."""
+    stem = os.path.splitext(record)[0]
+    with open(os.path.join(folder, record), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+        for key, data in races:
+            write_wrdata(os.path.join(folder, f"{stem}_{key}.txt"), data)
+            handle.write(f"race {key} {stem}_{key}.txt\n")
+
+
+def run_post(module, folder, vdd, seed=None):
+    """Run a bench's measurement as the sign-off command does, in the run folder given."""
+    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD=vdd)
+    environment.pop("SIGNOFF_SEED", None)
+    if seed is not None:
+        environment["SIGNOFF_SEED"] = seed
+    return subprocess.run([sys.executable, "-m", module], env=environment, capture_output=True, text=True)
+
+
+def assert_records_fail(case, reader, texts):
+    """Each text, written as a race record, must make the reader fail."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "record.txt")
+        for text in texts:
+            with open(path, "w") as handle:
+                handle.write(text)
+            with case.subTest(text=text), case.assertRaises(MeasureError):
+                reader(path)

@@ -6,7 +6,7 @@ import unittest
 
 from measure.chain import measure, read_record
 from measure.waves import MeasureError
-from tests.cases.synth import edges, waves, write_wrdata
+from tests.cases.synth import assert_records_fail, edges, run_post, waves, write_races
 
 RAIL = 1.19
 NS = 1e-9
@@ -90,28 +90,13 @@ class BadInput(unittest.TestCase):
             measure(broken, nominal=True)
 
     def test_garbled_record_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            record = os.path.join(folder, "chain.txt")
-            for text in ("races at challenges\nrace 6213\n", "race 6213 chain_6213.txt\n",
-                         "races at challenges\nrace 70000 chain_70000.txt\n"):
-                with open(record, "w") as handle:
-                    handle.write(text)
-                with self.assertRaises(MeasureError):
-                    read_record(record)
+        assert_records_fail(self, read_record, ("races at challenges\nrace 6213\n", "race 6213 chain_6213.txt\n",
+                                                "races at challenges\nrace 70000 chain_70000.txt\n"))
 
     def run_post(self, seed):
         with tempfile.TemporaryDirectory() as folder:
-            with open(os.path.join(folder, "chain.txt"), "w") as handle:
-                handle.write("races at challenges\n")
-                for challenge, data in races():
-                    write_wrdata(os.path.join(folder, f"chain_{challenge}.txt"), data)
-                    handle.write(f"race {challenge} chain_{challenge}.txt\n")
-            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.2")
-            environment.pop("SIGNOFF_SEED", None)
-            if seed is not None:
-                environment["SIGNOFF_SEED"] = seed
-            return subprocess.run([sys.executable, "-m", "measure.chain"], env=environment,
-                                  capture_output=True, text=True)
+            write_races(folder, "chain.txt", ["races at challenges"], races())
+            return run_post("measure.chain", folder, "1.2", seed)
 
     def test_post_script_reads_files(self):
         nominal = self.run_post("")

@@ -1,12 +1,9 @@
-import os
-import subprocess
-import sys
 import tempfile
 import unittest
 
 from measure.strike import measure, read_record
 from measure.waves import MeasureError
-from tests.cases.synth import edges, waves, write_wrdata
+from tests.cases.synth import assert_records_fail, edges, run_post, waves, write_races
 
 VDD = 1.2
 RAIL = 1.19
@@ -134,36 +131,22 @@ class BadInput(unittest.TestCase):
             measure([], VDD)
 
     def test_garbled_record_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "strike.txt")
-            for text in ("races at launch skews in ps\nrace 20\n", "race 20 strike_20.txt\n",
-                         "races at launch skews in ps\nrace inf strike_inf.txt\n"):
-                with open(path, "w") as handle:
-                    handle.write(text)
-                with self.assertRaises(MeasureError):
-                    read_record(path)
+        assert_records_fail(self, read_record, ("races at launch skews in ps\nrace 20\n", "race 20 strike_20.txt\n",
+                                                "races at launch skews in ps\nrace inf strike_inf.txt\n"))
 
     def test_post_script_fails_without_files(self):
         with tempfile.TemporaryDirectory() as folder:
-            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.2")
-            result = subprocess.run([sys.executable, "-m", "measure.strike"], env=environment,
-                                    capture_output=True, text=True)
+            result = run_post("measure.strike", folder, "1.2")
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn("strike_errors", result.stdout)
 
     def test_post_script_reads_files(self):
         with tempfile.TemporaryDirectory() as folder:
-            with open(os.path.join(folder, "strike.txt"), "w") as handle:
-                handle.write("races at launch skews in ps\n")
-                for skew, data in pair(flag_pin=0):
-                    write_wrdata(os.path.join(folder, f"strike_{skew:g}.txt"), data)
-                    handle.write(f"race {skew:g} strike_{skew:g}.txt\n")
-            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.2")
-            result = subprocess.run([sys.executable, "-m", "measure.strike"], env=environment,
-                                    capture_output=True, text=True)
+            write_races(folder, "strike.txt", ["races at launch skews in ps"],
+                        [(f"{skew:g}", data) for skew, data in pair(flag_pin=0)])
+            result = run_post("measure.strike", folder, "1.2")
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertIn("strike_errors = 2", result.stdout)
-
 
 if __name__ == "__main__":
     unittest.main()

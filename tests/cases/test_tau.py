@@ -1,13 +1,10 @@
 import math
-import os
-import subprocess
-import sys
 import tempfile
 import unittest
 
 from measure.tau import measure, read_record
 from measure.waves import MeasureError, Wave
-from tests.cases.synth import edges, waves, write_wrdata
+from tests.cases.synth import assert_records_fail, edges, run_post, waves, write_races
 
 RAIL = 1.07
 NS = 1e-9
@@ -125,37 +122,24 @@ class BadInput(unittest.TestCase):
             measure(races)
 
     def test_garbled_record_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "tau.txt")
-            for text in ("launch skews in ps\nflip 0 0.01\nrace 0.5 tau_0.5.txt\nrace x tau_x.txt\n",
-                         "race 0.5 tau_0.5.txt\n", "launch skews in ps\nrace 0.5 tau_0.5.txt\n",
-                         "launch skews in ps\nflip 0.01 0\nrace 0.5 tau_0.5.txt\n"):
-                with open(path, "w") as handle:
-                    handle.write(text)
-                with self.assertRaises(MeasureError):
-                    read_record(path)
+        assert_records_fail(self, read_record, (
+            "launch skews in ps\nflip 0 0.01\nrace 0.5 tau_0.5.txt\nrace x tau_x.txt\n",
+            "race 0.5 tau_0.5.txt\n", "launch skews in ps\nrace 0.5 tau_0.5.txt\n",
+            "launch skews in ps\nflip 0.01 0\nrace 0.5 tau_0.5.txt\n",
+            "launch skews in ps\nflip 0 0.01\nflip 0 0.02\nrace 0.5 tau_0.5.txt\n"))
 
     def test_post_script_fails_without_files(self):
         with tempfile.TemporaryDirectory() as folder:
-            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.08")
-            result = subprocess.run([sys.executable, "-m", "measure.tau"], env=environment,
-                                    capture_output=True, text=True)
+            result = run_post("measure.tau", folder, "1.08")
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn("tau_ps", result.stdout)
 
     def test_post_script_reads_files(self):
         with tempfile.TemporaryDirectory() as folder:
-            with open(os.path.join(folder, "tau.txt"), "w") as handle:
-                handle.write("launch skews in ps\nflip -0.001 0.001\n")
-                for skew, data in sweep(70 * PS):
-                    write_wrdata(os.path.join(folder, f"tau_{skew}.txt"), data)
-                    handle.write(f"race {skew} tau_{skew}.txt\n")
-            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.08")
-            result = subprocess.run([sys.executable, "-m", "measure.tau"], env=environment,
-                                    capture_output=True, text=True)
+            write_races(folder, "tau.txt", ["launch skews in ps", "flip -0.001 0.001"], sweep(70 * PS))
+            result = run_post("measure.tau", folder, "1.08")
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertIn("tau_ps = 70", result.stdout)
-
 
 if __name__ == "__main__":
     unittest.main()

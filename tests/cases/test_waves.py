@@ -3,7 +3,7 @@ import os
 import tempfile
 import unittest
 
-from measure.waves import MeasureError, Wave, read_wrdata, regeneration_tau
+from measure.waves import MeasureError, Wave, final_rail, finite, read_races, read_wrdata, regeneration_tau
 from tests.cases.synth import write_wrdata
 
 
@@ -102,6 +102,42 @@ class Files(unittest.TestCase):
                 with self.assertRaises(MeasureError):
                     read_wrdata(path)
 
+
+
+class Records(unittest.TestCase):
+    def write(self, folder, text):
+        path = os.path.join(folder, "record.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_races_and_other_lines(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, "header\nrace -2.5 a.txt\nmark 7\nrace 4 b.txt\n")
+            races, others = read_races(path, "header", finite, {"mark": lambda fields: int(fields[1])})
+            self.assertEqual(races, [(-2.5, "a.txt"), (4.0, "b.txt")])
+            self.assertEqual(others, {"mark": [7]})
+
+    def test_unknown_word_and_missing_file_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, "header\nrace 1 a.txt\nmark 7\n")
+            with self.assertRaises(MeasureError):
+                read_races(path, "header", finite)
+            with self.assertRaises(MeasureError):
+                read_races(os.path.join(folder, "none.txt"), "header", finite)
+
+
+class Rail(unittest.TestCase):
+    def test_rail_at_the_end(self):
+        waves = {"v(vgated)": Wave([0.0, 1e-9], [1.2, 1.1]), "v(x)": Wave([0.0, 1e-9], [0.0, 0.0])}
+        self.assertAlmostEqual(final_rail(waves, ["v(vgated)", "v(x)"]), 1.1)
+
+    def test_missing_wave_or_collapsed_rail_fails(self):
+        waves = {"v(vgated)": Wave([0.0, 1e-9], [1.2, 0.0])}
+        with self.assertRaises(MeasureError):
+            final_rail(waves, ["v(vgated)", "v(x)"])
+        with self.assertRaises(MeasureError):
+            final_rail(waves, ["v(vgated)"])
 
 if __name__ == "__main__":
     unittest.main()
