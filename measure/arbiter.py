@@ -1,6 +1,6 @@
 import os
 
-from measure.waves import MeasureError, main, read_wrdata, report, run_dir
+from measure.waves import MeasureError, core_arrivals, final_rail, main, read_wrdata, report, run_dir
 
 NEEDED = ["v(vgated)", "v(in_top)", "v(in_bottom)", "v(xcore.arbiter_clock)", "v(xcore.xshadow.shadow_clock)",
           "v(xcore.main)", "v(xcore.shadow)", "v(response_core)", "v(flag_core)", "v(done)"]
@@ -13,17 +13,10 @@ def decision(wave, when, rail):
 
 
 def measure(waves):
-    missing = [name for name in NEEDED if name not in waves]
-    if missing:
-        raise MeasureError("waves missing: " + ", ".join(missing))
-    rail_wave = waves["v(vgated)"]
-    stop = rail_wave.time[-1]
-    rail = rail_wave.at(stop)
-    if rail <= 0:
-        raise MeasureError("gated rail is down at the end of the run")
+    rail = final_rail(waves, NEEDED)
+    stop = waves["v(vgated)"].time[-1]
 
-    arrival_top = waves["v(in_top)"].first_crossing(rail / 2, "rise")
-    arrival_bottom = waves["v(in_bottom)"].first_crossing(rail / 2, "rise")
+    arrival_top, arrival_bottom = core_arrivals(waves, rail)
     both = max(arrival_top, arrival_bottom)
     clock = waves["v(xcore.arbiter_clock)"].first_crossing(rail / 2, "rise", both)
 

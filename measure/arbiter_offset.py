@@ -1,7 +1,7 @@
 import os
 import sys
 
-from measure.waves import MeasureError, main, read_wrdata, report, run_dir
+from measure.waves import MeasureError, core_arrivals, main, read_wrdata, report, run_dir
 
 NEEDED = ["v(vgated)", "v(in_top)", "v(in_bottom)", "v(xcore.main)", "v(xcore.shadow)",
           "v(response_core)", "v(flag_core)"]
@@ -61,8 +61,7 @@ def measure(races, midway, waves):
     rail_wave = waves["v(vgated)"]
     stop = rail_wave.time[-1]
     rail = rail_wave.at(stop)
-    arrival_top = waves["v(in_top)"].first_crossing(rail / 2, "rise")
-    arrival_bottom = waves["v(in_bottom)"].first_crossing(rail / 2, "rise")
+    arrival_top, arrival_bottom = core_arrivals(waves, rail)
     midway_skew = (arrival_bottom - arrival_top) * 1e12
     # launch skew to core input skew, taken from the midway race
     shift = midway_skew - midway
