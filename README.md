@@ -25,9 +25,9 @@ sleep -+--> power (always on): hv pMOS header, ready latch, valid latch, isolati
 
 ## Results
 
-The figures below come from the CI run of main at commit a78283a on a fresh clone with an empty HOME,
-on 2026-12-23 (`.ci/run`, 21.1 minutes of wall time on 8 cores). The run at 8f4bcd8, before the
-measurement scripts shared their record reader, gave the same figures. Every bench in `signoff/kazrace.toml`
+The figures below come from the CI run of main at commit afd3689 on a fresh clone with an empty HOME,
+on 2026-12-23 (`.ci/run`, 19.1 minutes of wall time on 8 cores). The runs at 8f4bcd8 and a78283a,
+before the measurement scripts shared their record reader and rail check, gave the same figures. Every bench in `signoff/kazrace.toml`
 simulates the extracted core (parasitics "c") with the chain, control and power blocks as schematics.
 Mismatch rows ran on two fixed-seed samples. The worst corner, sample or condition is given.
 
@@ -185,7 +185,7 @@ behind it is still met.
 | energy per response, tt | at most 2 pJ | 1.70 pJ | energy bench in the CI run |
 | gated rail | 95% within 8 ns of release at slow, droop at most 60 mV | 6.87 ns, 24.6 mV | wake and race benches in the CI run |
 | wake, slow | at most 35 ns | 37.73 ns (missed) | wake bench in the CI run |
-| CI | at most 30 minutes on 8 cores | 21.1 minutes | the CI run |
+| CI | at most 30 minutes on 8 cores | 19.1 minutes | the CI run |
 
 ## Not built yet
 
