@@ -30,6 +30,7 @@ module kazrace_model (
   real nominal [0:3][0:1][0:1];             // kind of position, configuration, side (ps)
   real sigma [0:1][0:1][0:1];               // output edge, configuration, side (ps)
   real delay [0:STAGES-1][0:1][0:1];        // position, configuration, side (ps)
+  real pull [0:1][0:1];                     // output edge, configuration
   real offset, tau, step, jitter, skew_full, main_window, shadow_delay, output_delay, wake_delay;
   bit  delays_given;
 
@@ -92,6 +93,7 @@ module kazrace_model (
   task automatic typical_values();
     foreach (nominal[kind, setting, side]) nominal[kind][setting][side] = 76.5;
     foreach (sigma[transition, setting, side]) sigma[transition][setting][side] = 1.06;
+    foreach (pull[transition, setting]) pull[transition][setting] = 0.0;
     offset = 0.024;
     tau = 22.5;
     step = 2.3;
@@ -138,12 +140,14 @@ module kazrace_model (
     bit  seen_nominal [0:3][0:1][0:1];
     bit  seen_sigma [0:1][0:1][0:1];
     bit  seen_delay [0:STAGES-1][0:1][0:1];
+    bit  seen_pull [0:1][0:1];
     bit  seen_scalar [0:8];
     integer delay_lines;
 
     foreach (seen_nominal[i, j, k]) seen_nominal[i][j][k] = 0;
     foreach (seen_sigma[i, j, k]) seen_sigma[i][j][k] = 0;
     foreach (seen_delay[i, j, k]) seen_delay[i][j][k] = 0;
+    foreach (seen_pull[i, j]) seen_pull[i][j] = 0;
     foreach (seen_scalar[i]) seen_scalar[i] = 0;
     delay_lines = 0;
 
@@ -170,6 +174,14 @@ module kazrace_model (
           sigma[first][second][third] = value;
           seen_sigma[first][second][third] = 1;
         end
+      end else if (name == "pull") begin
+        count = $fscanf(file, "%s %s %f", word_a, word_b, value);
+        first = edge_index(word_a);
+        second = config_index(word_b);
+        if (count != 3 || first < 0 || second < 0)
+          $fatal(1, "kazrace_model: %0s, entry %0d: unreadable pull line", path, line);
+        pull[first][second] = value;
+        seen_pull[first][second] = 1;
       end else if (name == "delay") begin
         count = $fscanf(file, "%d %s %s %f", position, word_b, word_c, value);
         second = config_index(word_b);
@@ -198,15 +210,20 @@ module kazrace_model (
     $fclose(file);
 
     // COMPLETENESS
-    foreach (seen_nominal[i, j, k])
-      if (!seen_nominal[i][j][k]) $fatal(1, "kazrace_model: %0s: a nominal delay is missing", path);
-    foreach (seen_sigma[i, j, k])
-      if (!seen_sigma[i][j][k]) $fatal(1, "kazrace_model: %0s: a sigma is missing", path);
+    // Stage delays come either all from the file or all from the nominal delays and sigmas.
     foreach (seen_scalar[i])
       if (!seen_scalar[i]) $fatal(1, "kazrace_model: %0s: a scalar parameter is missing", path);
+    foreach (seen_pull[i, j])
+      if (!seen_pull[i][j]) $fatal(1, "kazrace_model: %0s: a pull is missing", path);
     if (delay_lines != 0 && delay_lines != STAGES * 4)
       $fatal(1, "kazrace_model: %0s: %0d of %0d stage delays given", path, delay_lines, STAGES * 4);
     delays_given = (delay_lines != 0);
+    if (!delays_given) begin
+      foreach (seen_nominal[i, j, k])
+        if (!seen_nominal[i][j][k]) $fatal(1, "kazrace_model: %0s: a nominal delay is missing", path);
+      foreach (seen_sigma[i, j, k])
+        if (!seen_sigma[i][j][k]) $fatal(1, "kazrace_model: %0s: a sigma is missing", path);
+    end
     if (tau <= 0.0 || step <= 0.0 || jitter < 0.0 || skew_full <= 0.0 || main_window <= 0.0 ||
         shadow_delay <= main_window || output_delay < 0.0 || wake_delay < 0.0)
       $fatal(1, "kazrace_model: %0s: a parameter is out of range", path);
@@ -289,7 +306,8 @@ module kazrace_model (
   endtask
 
   task automatic race(input logic [15:0] challenge, input logic [4:0] code_top, input logic [4:0] code_bottom);
-    real t_top, t_bottom, next_top, next_bottom, skew, margin, magnitude, resolution;
+    real t_top, t_bottom, feed_top, feed_bottom, skew, margin, magnitude, resolution;
+    int setting, transition;
     integer step_code;
     logic truth, main_bit, shadow_bit;
     bit forced;
@@ -301,18 +319,17 @@ module kazrace_model (
     end
 
     // STAGE LOOP
+    // Each output is pulled toward the other output's edge by a share of the stage's input skew,
+    // through the challenge complement and the open switches that both muxes share.
     t_top = 0.0;
     t_bottom = 0.0;
     for (int position = 0; position < STAGES; position++) begin
-      if (challenge[position]) begin
-        next_top = t_bottom + delay[position][CROSSED][TOP];
-        next_bottom = t_top + delay[position][CROSSED][BOTTOM];
-      end else begin
-        next_top = t_top + delay[position][STRAIGHT][TOP];
-        next_bottom = t_bottom + delay[position][STRAIGHT][BOTTOM];
-      end
-      t_top = next_top;
-      t_bottom = next_bottom;
+      setting = challenge[position] ? CROSSED : STRAIGHT;
+      transition = output_edge(position);
+      feed_top = (setting == CROSSED) ? t_bottom : t_top;
+      feed_bottom = (setting == CROSSED) ? t_top : t_bottom;
+      t_top = feed_top + delay[position][setting][TOP] + pull[transition][setting] * (feed_bottom - feed_top);
+      t_bottom = feed_bottom + delay[position][setting][BOTTOM] + pull[transition][setting] * (feed_top - feed_bottom);
     end
 
     // SKEW AT THE ARBITER
