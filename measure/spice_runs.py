@@ -461,11 +461,13 @@ def fitted_pulls(races):
     """Pull of each (edge, setting) from the fitting races [(challenge, arrivals)].
 
     A stage seen twice in one setting gives the change of its delay difference against the change of
-    its input skew, and the pairs of all stages of a kind are pooled."""
+    its input skew, and the pairs of all inner stages of a kind are pooled. The path-end stage drives
+    the core, whose load gives it a pull of its own, so it is left out of the pool."""
     seen = {}
     for challenge, arrivals in races:
         for observation in stage_observations(arrivals, challenge):
-            seen.setdefault((observation["stage"], observation["setting"]), []).append(observation)
+            if observation["stage"] < STAGES - 1:
+                seen.setdefault((observation["stage"], observation["setting"]), []).append(observation)
     sums = {(edge, setting): [0.0, 0.0] for edge in EDGES for setting in SETTINGS}
     for observations in seen.values():
         for first_index, first in enumerate(observations):

@@ -241,17 +241,21 @@ module kazrace_model (
     return (output_edge(position) == FALL) ? INNER_FALL : INNER_RISE;
   endfunction
 
+  // The sigmas are measured on inner stages. Stage 0 and stage 15 drive other loads with the same
+  // devices, so their spread is scaled with their nominal delay.
   task automatic set_delays();
-    int edge_now, kind;
-    real z;
+    int edge_now, kind, inner;
+    real z, scale;
     if (delays_given) return;
     for (int position = 0; position < STAGES; position++) begin
       edge_now = output_edge(position);
       kind = position_kind(position);
+      inner = (edge_now == FALL) ? INNER_FALL : INNER_RISE;
       for (int setting = 0; setting < 2; setting++)
         for (int side = 0; side < 2; side++) begin
           z = (chip == 0) ? 0.0 : normal(chip, STREAM_CHIP, position * 4 + setting * 2 + side);
-          delay[position][setting][side] = nominal[kind][setting][side] + sigma[edge_now][setting][side] * z;
+          scale = nominal[kind][setting][side] / nominal[inner][setting][side];
+          delay[position][setting][side] = nominal[kind][setting][side] + scale * sigma[edge_now][setting][side] * z;
         end
     end
   endtask
