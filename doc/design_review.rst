@@ -96,7 +96,7 @@ Minor
      - arbiter.settle_ns
    * - The model's resolution time is infinite at zero skew.
      - The skew term is floored, and a tie is defined.
-     - Not built yet: the model.
+     - tests/cases/test_model.py (a race forced exactly onto the offset).
    * - A ready flip-flop that powers up set gives a valid with no race behind it.
      - Sleep is held high at power-on, and the always-on side holds valid low until the first done after ready.
      - wake.early_valid

@@ -17,7 +17,7 @@ OFFSETS = {"tt": 0.024, "slow": 0.044, "fast": 0.015}
 # benches in the CI run of afd3689. The skew at full level, the main sampler's window, the output
 # delay and the wake delay only time the outputs and pick undecided races, which no figure here uses.
 TYPICAL = {"tau_ps": 22.5, "step_ps": 2.3, "skew_full_ps": 15.0, "main_window_ps": 100.0,
-           "shadow_delay_ps": 470.0, "output_delay_ps": 2300.0, "wake_delay_ps": 6870.0}
+           "shadow_delay_ps": 470.0, "output_delay_ps": 2500.0, "wake_delay_ps": 6870.0}
 
 SCALARS = ("offset_ps", "tau_ps", "step_ps", "jitter_ps", "skew_full_ps", "main_window_ps", "shadow_delay_ps",
            "output_delay_ps", "wake_delay_ps")

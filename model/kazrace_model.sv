@@ -32,18 +32,18 @@ module kazrace_model (
   real delay [0:STAGES-1][0:1][0:1];        // position, configuration, side (ps)
   real pull [0:1][0:1];                     // output edge, configuration
   real offset, tau, step, jitter, skew_full, main_window, shadow_delay, output_delay, wake_delay;
-  bit  delays_given;
+  bit  delays_given = 0;
 
   integer chip, jitter_seed, trace_file;
 
   // FORCED SKEWS
   logic [15:0] forced_challenge [0:FORCED_MAX-1];
   real         forced_skew [0:FORCED_MAX-1];
-  integer      forced_count;
+  integer      forced_count = 0;
   logic [15:0] pinned_challenge [0:FORCED_MAX-1];
   integer      pinned_step [0:FORCED_MAX-1];
   real         pinned_skew [0:FORCED_MAX-1];
-  integer      pinned_count;
+  integer      pinned_count = 0;
 
   // STATE
   logic   rail_up, ready;
@@ -84,26 +84,45 @@ module kazrace_model (
   localparam int STREAM_CHIP = 1, STREAM_JITTER = 2, STREAM_COIN = 3;
 
   // TYPICAL VALUES
-  // Stage delay: the chain bench's 75 to 78 ps at tt (nominal, extracted core). Sigma: its 6.4 ps
-  // skew sigma at tt spread over the 32 stage outputs of a race. Tau, step and shadow delay: tau
-  // and injector benches in the CI run of afd3689. Offset: core_offset
-  // at tt on commit 73b917b. Output delay: the race bench's 14.75 ns from clk rise at 55% duty
-  // in the CI run, less the path delay. Wake delay: the gated rail at 95% at slow in the wake
-  // bench of that run. Skew at full level, main window and jitter are estimates.
-  task automatic typical_values();
-    foreach (nominal[kind, setting, side]) nominal[kind][setting][side] = 76.5;
-    foreach (sigma[transition, setting, side]) sigma[transition][setting][side] = 1.06;
-    foreach (pull[transition, setting]) pull[transition][setting] = 0.0;
+  // tt, from our runs of commit 28a03a9: nominal delays from model_delay's one-stage run, pulls and
+  // jitter from stability's, sigmas from uniqueness on sample 1. The .noise jitter is an estimate.
+  // Offset: core_offset at tt on commit 73b917b. Tau, step and shadow delay: tau and injector benches
+  // in the CI run of afd3689. Output delay: the race bench's 14.75 ns from clk rise at 55% duty in
+  // that run, less the 11 ns to the launch and the path delay. Wake delay: the gated rail at 95% at slow in the wake bench of
+  // that run. Skew at full level and main window are estimates.
+  function automatic void typical_values();
+    for (int side = 0; side < 2; side++) begin
+      nominal[LAUNCH][STRAIGHT][side] = 55.53;
+      nominal[LAUNCH][CROSSED][side] = 74.68;
+      nominal[INNER_FALL][STRAIGHT][side] = 60.87;
+      nominal[INNER_FALL][CROSSED][side] = 80.37;
+      nominal[INNER_RISE][STRAIGHT][side] = 78.83;
+      nominal[INNER_RISE][CROSSED][side] = 59.28;
+      nominal[PATH_END][STRAIGHT][side] = 131.97;
+      nominal[PATH_END][CROSSED][side] = 113.36;
+    end
+    sigma[FALL][STRAIGHT][TOP] = 1.234;
+    sigma[FALL][STRAIGHT][BOTTOM] = 1.481;
+    sigma[FALL][CROSSED][TOP] = 1.698;
+    sigma[FALL][CROSSED][BOTTOM] = 1.557;
+    sigma[RISE][STRAIGHT][TOP] = 1.317;
+    sigma[RISE][STRAIGHT][BOTTOM] = 1.264;
+    sigma[RISE][CROSSED][TOP] = 1.122;
+    sigma[RISE][CROSSED][BOTTOM] = 0.838;
+    pull[FALL][STRAIGHT] = 0.0007;
+    pull[FALL][CROSSED] = 0.0903;
+    pull[RISE][STRAIGHT] = 0.0728;
+    pull[RISE][CROSSED] = 0.0188;
     offset = 0.024;
     tau = 22.5;
     step = 2.3;
-    jitter = 0.3;
+    jitter = 0.43;
     skew_full = 15.0;
     main_window = 100.0;
     shadow_delay = 470.0;
-    output_delay = 2300.0;
+    output_delay = 2500.0;
     wake_delay = 6870.0;
-  endtask
+  endfunction
 
   // PARAMETER FILE
   function automatic int config_index(input logic [8*16-1:0] word);
@@ -132,7 +151,7 @@ module kazrace_model (
     return -1;
   endfunction
 
-  task automatic read_parameters(input string path);
+  function automatic void read_parameters(input string path);
     integer file, count, line, position, first, second, third;
     logic [8*24-1:0] name;
     logic [8*16-1:0] word_a, word_b, word_c;
@@ -227,7 +246,7 @@ module kazrace_model (
     if (tau <= 0.0 || step <= 0.0 || jitter < 0.0 || skew_full <= 0.0 || main_window <= 0.0 ||
         shadow_delay <= main_window || output_delay < 0.0 || wake_delay < 0.0)
       $fatal(1, "kazrace_model: %0s: a parameter is out of range", path);
-  endtask
+  endfunction
 
   // STAGE DELAYS
   // Every stage inverts and the launch edge rises, so even positions drive a falling output.
@@ -243,7 +262,7 @@ module kazrace_model (
 
   // The sigmas are measured on inner stages. Stage 0 and stage 15 drive other loads with the same
   // devices, so their spread is scaled with their nominal delay.
-  task automatic set_delays();
+  function automatic void set_delays();
     int edge_now, kind, inner;
     real z, scale;
     if (delays_given) return;
@@ -258,7 +277,7 @@ module kazrace_model (
           delay[position][setting][side] = nominal[kind][setting][side] + scale * sigma[edge_now][setting][side] * z;
         end
     end
-  endtask
+  endfunction
 
   // FORCED SKEW FOR DIRECTED TESTS
   task force_skew(input logic [15:0] challenge, input real skew_ps);
@@ -292,10 +311,12 @@ module kazrace_model (
   endtask
 
   function real step_ps();
+    setup();
     return step;
   endfunction
 
   function real offset_ps();
+    setup();
     return offset;
   endfunction
 
@@ -396,17 +417,11 @@ module kazrace_model (
     if (ready && sleep === 1'b0) race(c, inj_top, inj_bottom);
 
   // START-UP
-  initial begin
+  // A testbench may ask for the step or the offset at time 0, before this block has run, so the
+  // parameters are read by whichever comes first.
+  function automatic void setup();
     string path, trace_path;
-    forced_count = 0;
-    pinned_count = 0;
-    rail_up = 1'b0;
-    ready = 1'b0;
-    response_held = 1'b0;
-    flag_held = 1'b0;
-    valid_held = 1'b0;
-    delays_given = 0;
-
+    if (parameters_read) return;
     typical_values();
     if ($value$plusargs("params=%s", path)) read_parameters(path);
     if (!$value$plusargs("chip=%d", chip)) chip = 0;
@@ -418,6 +433,15 @@ module kazrace_model (
     end
     set_delays();
     parameters_read = 1;
+  endfunction
+
+  initial begin
+    rail_up = 1'b0;
+    ready = 1'b0;
+    response_held = 1'b0;
+    flag_held = 1'b0;
+    valid_held = 1'b0;
+    setup();
 
     // A macro that is never put to sleep wakes from time 0.
     if (sleep === 1'b0) begin

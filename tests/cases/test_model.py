@@ -145,6 +145,14 @@ module forced;
       repeat (2) @(posedge clk);
       $display("step %0d response %b valid %b", step, response, valid);
     end
+    dut.clear_forced();
+    dut.force_skew(16'h4321, dut.offset_ps());
+    @(posedge clk);
+    c = 16'h4321;
+    inj_top = 0;
+    inj_bottom = 0;
+    repeat (2) @(posedge clk);
+    $display("tie response %b flag %b", response, flag);
     $finish(0);
   end
 endmodule
@@ -152,22 +160,44 @@ endmodule
 
 
 class ForcedSkews(unittest.TestCase):
-    def test_flip_placed_at_a_step(self):
+    def run_bench(self, folder, *arguments):
+        bench = os.path.join(folder, "forced.sv")
+        with open(bench, "w") as handle:
+            handle.write(FORCED_BENCH)
+        binary = os.path.join(folder, "forced.vvp")
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, model_runs.MODEL, bench],
+                                  capture_output=True, text=True)
+        self.assertEqual(compiled.returncode, 0, compiled.stderr)
+        result = subprocess.run(["vvp", "-n", binary, *arguments], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return result
+
+    def test_step_and_offset_of_the_parameter_file_at_time_zero(self):
+        # With the typed-in step and offset the forced skew would give 1 only from step 6 up.
         with tempfile.TemporaryDirectory() as folder:
-            bench = os.path.join(folder, "forced.sv")
-            with open(bench, "w") as handle:
-                handle.write(FORCED_BENCH)
-            binary = os.path.join(folder, "forced.vvp")
-            compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, model_runs.MODEL, bench],
-                                      capture_output=True, text=True)
-            self.assertEqual(compiled.returncode, 0, compiled.stderr)
-            result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
-            self.assertEqual(result.returncode, 0, result.stderr)
+            parameters = os.path.join(folder, "parameters.txt")
+            model_runs.write_parameters(parameters, dict(SCALARS, step_ps=1.2, offset_ps=0.5), NO_PULL,
+                                        delays=given_delays())
+            result = self.run_bench(folder, f"+params={parameters}")
+            responses = {int(line.split()[1]): line.split()[3] for line in result.stdout.splitlines()
+                         if line.startswith("step ")}
+            self.assertEqual(responses, {-4: "0", -3: "1", -2: "0", -1: "0", 0: "0", 1: "0", 2: "0", 3: "1", 4: "1"})
+
+    def test_flip_placed_at_a_step_and_a_tie(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_bench(folder)
             responses = {int(line.split()[1]): line.split()[3] for line in result.stdout.splitlines()
                          if line.startswith("step ")}
             # 1 from step 3 up, and at step -3 alone the pinned skew
             self.assertEqual(responses, {-4: "0", -3: "1", -2: "0", -1: "0", 0: "0", 1: "0", 2: "0", 3: "1", 4: "1"})
             self.assertNotIn("valid 0", result.stdout)
+
+            # A race exactly on the offset resolves within the shadow delay, so the shadow gives the
+            # response (0, not above the offset) and the main sampler's coin sets the flag.
+            tie = [line.split() for line in result.stdout.splitlines() if line.startswith("tie ")]
+            self.assertEqual(len(tie), 1)
+            self.assertEqual(tie[0][2], "0")
+            self.assertIn(tie[0][4], ("0", "1"))
 
 
 class BadParameters(ModelCase):

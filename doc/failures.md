@@ -243,3 +243,16 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
 - Fix: each race runs to 2.8 ns. The nominal offset row moved to the drawn core's own configuration
   (core_offset bench), as planned once the core was drawn, and the arbiter_offset bench now serves the
   disagreement row on mismatch samples.
+
+## Model skew off on a fitted chip
+- Seen: model_skew gave error ratios of 3.67 and 3.17 on the two tt samples (our first run of the bench),
+  with the model up to 7.3 ps off the transistor skew although each stage's delays were that chip's own.
+- Cause: a stage's two outputs pull toward each other by a share of the skew between its inputs, through
+  the challenge complement and the open switches that both muxes share. At tt the share is about 0.08 for
+  a falling crossed or a rising straight output, where the passing device's gate is the weakly held
+  challenge complement, and near 0 otherwise. A stage's delay therefore depends on the skew that reaches
+  it, which differs from challenge to challenge.
+- Fix: a pull term in the model, read on nominal models in the one-stage run with the inputs 8 ps apart,
+  and fitted for the chip from the fitting races with the path-end stage left out of the pool, since it
+  drives the core. The ratios are now 0.68 and 0.80 (our run of commit 28a03a9). With the one-stage pulls
+  alone the chip gave 1.78 and 1.40, and with the path-end stage pooled 0.83 and 0.94.
