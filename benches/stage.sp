@@ -58,8 +58,8 @@ xminus_load minus_out_top minus_out_bottom challenge_minus_load minus_load_top m
 * PATH-END STAGE
 * Its input falls on the rising launch, so its output rises into the core as stage 15's does.
 xend_driver launch_end launch_end challenge_end_driver end_in_top end_in_bottom vgated 0 kazrace_stage
-xend end_in_top end_in_bottom challenge_end end_top end_bottom vgated 0 kazrace_stage
-xcore end_top end_bottom 0 0 0 0 0 0 0 0 0 0 response_core flag_core done vgated 0 kazrace_core
+xend end_in_top end_in_bottom challenge_end end_out_top end_out_bottom vgated 0 kazrace_stage
+xcore end_out_top end_out_bottom 0 0 0 0 0 0 0 0 0 0 response_core flag_core done vgated 0 kazrace_core
 
 .option method=gear reltol=1e-4
 * The capacitor nodes of open injector units float behind their switches, held only by
@@ -72,7 +72,7 @@ xcore end_top end_bottom 0 0 0 0 0 0 0 0 0 0 response_core flag_core done vgated
 .ic v(xcore.xshadow_hold_top)=0 v(xcore.xshadow_hold_bottom)={vdd}
 
 .save v(vgated) v(launch) v(in_top) v(in_bottom) v(out_top) v(out_bottom) v(launch_end) v(end_in_top)
-+ v(end_in_bottom) v(end_top) v(end_bottom) v(plus_in_top) v(plus_in_bottom) v(plus_out_top) v(plus_out_bottom)
++ v(end_in_bottom) v(end_out_top) v(end_out_bottom) v(plus_in_top) v(plus_in_bottom) v(plus_out_top) v(plus_out_bottom)
 + v(minus_in_top) v(minus_in_bottom) v(minus_out_top) v(minus_out_bottom)
 
 .control
@@ -85,7 +85,7 @@ foreach challenge 0 1
   alterparam challenge = $challenge
   reset
   tran 1p 2.2n 0 2p
-  wrdata stage_{$challenge}.txt v(vgated) v(launch) v(in_top) v(in_bottom) v(out_top) v(out_bottom) v(launch_end) v(end_in_top) v(end_in_bottom) v(end_top) v(end_bottom) v(plus_in_top) v(plus_in_bottom) v(plus_out_top) v(plus_out_bottom) v(minus_in_top) v(minus_in_bottom) v(minus_out_top) v(minus_out_bottom)
+  wrdata stage_{$challenge}.txt v(vgated) v(launch) v(in_top) v(in_bottom) v(out_top) v(out_bottom) v(launch_end) v(end_in_top) v(end_in_bottom) v(end_out_top) v(end_out_bottom) v(plus_in_top) v(plus_in_bottom) v(plus_out_top) v(plus_out_bottom) v(minus_in_top) v(minus_in_bottom) v(minus_out_top) v(minus_out_bottom)
   echo "race $challenge stage_{$challenge}.txt" >> stage.txt
   destroy all
 end

@@ -212,7 +212,7 @@ def read_levels(folder, record):
 # ONE-STAGE CORNER RUN
 
 STAGE_NODES = ["launch", "in_top", "in_bottom", "out_top", "out_bottom", "launch_end", "end_in_top",
-               "end_in_bottom", "end_top", "end_bottom"]
+               "end_in_bottom", "end_out_top", "end_out_bottom"]
 SKEWED = ("plus", "minus")
 SKEWED_NODES = [f"{block}_{node}" for block in SKEWED for node in ("in_top", "in_bottom", "out_top", "out_bottom")]
 
@@ -220,9 +220,36 @@ SKEWED_NODES = [f"{block}_{node}" for block in SKEWED for node in ("in_top", "in
 LEAST_SKEW = 2e-12
 
 
+def stage_timing(times, prefix, setting, edge):
+    """Input skew (bottom feed less top feed) and the two delays of one timed stage for one output edge, in s."""
+    into = OTHER[edge]
+    feed_top = times[source(setting, "top", f"{prefix}in_top", f"{prefix}in_bottom")][into]
+    feed_bottom = times[source(setting, "bottom", f"{prefix}in_top", f"{prefix}in_bottom")][into]
+    where = f"{prefix or 'inner '}stage, {setting}, {edge}"
+    return (feed_bottom - feed_top, positive(times[f"{prefix}out_top"][edge] - feed_top, where),
+            positive(times[f"{prefix}out_bottom"][edge] - feed_bottom, where))
+
+
+def fit_pull(points, what):
+    """Pull from [(input skew, top delay, bottom delay)]: the delay difference falls by twice the pull
+    for each unit of input skew."""
+    skews = [skew for skew, _, _ in points]
+    if max(skews) - min(skews) < 2 * LEAST_SKEW:
+        raise MeasureError(f"{what}: input skews span {(max(skews) - min(skews)) * 1e12:.2f} ps, too little to read a pull")
+    mean_skew = statistics.mean(skews)
+    differences = [bottom - top for _, top, bottom in points]
+    mean_difference = statistics.mean(differences)
+    covariance = sum((skew - mean_skew) * (difference - mean_difference) for skew, difference in zip(skews, differences))
+    return -covariance / (2 * sum((skew - mean_skew) ** 2 for skew in skews))
+
+
 def stage_delays(levels):
-    """Nominal delays in ps as {(kind, setting, side): ps}, pulls as {(edge, setting): share}, and the
-    inner stage's output slope in V/ps."""
+    """Nominal delays in ps at zero input skew as {(kind, setting, side): ps}, pulls as {(edge, setting): share},
+    and the inner stage's output slope in V/ps.
+
+    The inner stage is timed with its inputs together and twice with one input skew_step late; the pull
+    comes from all three, and the delays from the first with its pull taken out, so a stage whose own
+    driver skews its inputs still gives its delays at zero skew."""
     delays, pulls, slopes = {}, {}, []
     for level, waves in levels.items():
         setting = SETTINGS[level]
@@ -230,42 +257,25 @@ def stage_delays(levels):
         times = {name: edge_times(waves, name, rail) for name in STAGE_NODES + SKEWED_NODES}
         if times["launch"]["rise"] >= times["launch"]["fall"]:
             raise MeasureError("launch fell before it rose")
-        for side in SIDES:
-            into = source(setting, side, "in_top", "in_bottom")
-            out = f"out_{side}"
-            end_into = source(setting, side, "end_in_top", "end_in_bottom")
-            where = f"{setting} {side}"
-            delays[("launch", setting, side)] = positive(
-                times[f"in_{side}"]["fall"] - times["launch"]["rise"], f"driving stage, {where}")
-            for edge in EDGES:
-                delays[(edge, setting, side)] = positive(
-                    times[out][edge] - times[into][OTHER[edge]], f"inner stage, {where}, {edge}")
-            delays[("end", setting, side)] = positive(
-                times[f"end_{side}"]["rise"] - times[end_into]["fall"], f"path-end stage, {where}")
-            for edge in EDGES:
-                slopes.append(edge_slope(waves[f"v({out})"], rail, times[out][edge]))
         for edge in EDGES:
-            pulls[(edge, setting)] = statistics.mean(
-                pull(times, block, setting, edge, delays[(edge, setting, "top")], delays[(edge, setting, "bottom")])
-                for block in SKEWED)
+            points = [stage_timing(times, prefix, setting, edge) for prefix in ("", "plus_", "minus_")]
+            share = pulls[(edge, setting)] = fit_pull(points, f"{setting} {edge}")
+            skew, top, bottom = points[0]
+            delays[(edge, setting, "top")] = top - share * skew
+            delays[(edge, setting, "bottom")] = bottom + share * skew
+        for side in SIDES:
+            delays[("launch", setting, side)] = positive(
+                times[f"in_{side}"]["fall"] - times["launch"]["rise"], f"driving stage, {setting} {side}")
+            for edge in EDGES:
+                slopes.append(edge_slope(waves[f"v(out_{side})"], rail, times[f"out_{side}"][edge]))
+
+        # The path-end stage is taken at zero skew with the pull of an inner rising output, as the model does.
+        skew, top, bottom = stage_timing(times, "end_", setting, "rise")
+        share = pulls[("rise", setting)]
+        delays[("end", setting, "top")] = top - share * skew
+        delays[("end", setting, "bottom")] = bottom + share * skew
     return {"nominal": {key: value * 1e12 for key, value in delays.items()}, "pull": pulls,
             "slope": statistics.mean(slopes) * 1e-12}
-
-
-def pull(times, block, setting, edge, top, bottom):
-    """Share of its input skew by which each output of a skewed stage moves toward the other output's edge.
-
-    top and bottom are the same stage's delays with its inputs together."""
-    into = OTHER[edge]
-    feed_top = times[source(setting, "top", f"{block}_in_top", f"{block}_in_bottom")][into]
-    feed_bottom = times[source(setting, "bottom", f"{block}_in_top", f"{block}_in_bottom")][into]
-    skew = feed_bottom - feed_top
-    if abs(skew) < LEAST_SKEW:
-        raise MeasureError(f"{block} stage, {setting}, {edge}: input skew {skew * 1e12:.2f} ps is too small to read a pull")
-    where = f"{block} stage, {setting}, {edge}"
-    moved_top = positive(times[f"{block}_out_top"][edge] - feed_top, where) - top
-    moved_bottom = positive(times[f"{block}_out_bottom"][edge] - feed_bottom, where) - bottom
-    return (moved_top - moved_bottom) / (2 * skew)
 
 
 def edge_slope(wave, rail, when):
@@ -279,8 +289,8 @@ def edge_slope(wave, rail, when):
 
 # ONE-STAGE MISMATCH CHAIN
 
-def mismatch_samples(levels):
-    """Delays in ps of every timed stage as {(edge, setting, side): [delay, ...]}."""
+def mismatch_samples(levels, pulls):
+    """Delays in ps of every timed stage at zero input skew, as {(edge, setting, side): [delay, ...]}."""
     samples = {(edge, setting, side): [] for edge in EDGES for setting in SETTINGS for side in SIDES}
     nodes = [f"{side}{index}" for side in SIDES for index in range(1, MISMATCH_STAGES + 2)]
     for level, waves in levels.items():
@@ -288,13 +298,13 @@ def mismatch_samples(levels):
         rail = final_rail(waves, ["v(vgated)", "v(launch)"] + [f"v({name})" for name in nodes])
         times = {name: edge_times(waves, name, rail) for name in nodes + ["launch"]}
         for stage in range(1, MISMATCH_STAGES + 1):
-            for side in SIDES:
-                into = source(setting, side, f"top{stage}", f"bottom{stage}")
-                out = f"{side}{stage + 1}"
-                for edge in EDGES:
-                    delay = positive(times[out][edge] - times[into][OTHER[edge]],
-                                     f"stage {stage}, {setting} {side}, {edge}")
-                    samples[(edge, setting, side)].append(delay * 1e12)
+            renamed = {"in_top": times[f"top{stage}"], "in_bottom": times[f"bottom{stage}"],
+                       "out_top": times[f"top{stage + 1}"], "out_bottom": times[f"bottom{stage + 1}"]}
+            for edge in EDGES:
+                skew, top, bottom = stage_timing(renamed, "", setting, edge)
+                share = pulls[(edge, setting)]
+                samples[(edge, setting, "top")].append((top - share * skew) * 1e12)
+                samples[(edge, setting, "bottom")].append((bottom + share * skew) * 1e12)
     return samples
 
 
@@ -356,7 +366,7 @@ def read_characterisation(folder, mismatch=True):
     _, noise = read_noise(os.path.join(folder, "stage_noise.txt"))
     result["jitter"] = race_jitter(noise, result["slope"])
     if mismatch:
-        result["sigma"] = sigmas(mismatch_samples(read_levels(folder, "stage_mismatch.txt")))
+        result["sigma"] = sigmas(mismatch_samples(read_levels(folder, "stage_mismatch.txt"), result["pull"]))
     return result
 
 

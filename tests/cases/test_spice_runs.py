@@ -25,6 +25,8 @@ SAMPLE_HEADER = """* tt sample 1
 .param vdd=1.2
 """
 
+NO_PULL = {(edge, setting): 0.0 for edge in EDGES for setting in SETTINGS}
+
 SLOW = {"process": "ss", "vdd": 1.08, "temp": -40.0, "res": "wcs", "cap": "wcs", "hbt": "wcs"}
 
 
@@ -95,34 +97,37 @@ def node(start, first, second):
     return edges(start, [(first, 1 - start), (second, start)], RAIL)
 
 
-def stage_run(setting, launch=55.0, rise=78.0, fall=61.0, end=131.0, pull=0.1, skew=8.0, stretch=1.0):
-    """Synthetic waves of the corner deck; delays in ps, every stage answers exactly as given."""
+def stage_run(setting, launch=55.0, rise=78.0, fall=61.0, end=131.0, pull=0.1, skew=8.0, stretch=1.0, early=0.0):
+    """Synthetic waves of the corner deck; delays in ps, every stage answers exactly as given, pulled by
+    pull of its input skew. early moves every driver's bottom output earlier, as a skewed stage would."""
     named = {"v(vgated)": [(0, RAIL), (STOP, RAIL)]}
     launch, rise, fall, end = launch * stretch, rise * stretch, fall * stretch, end * stretch
     named["v(launch)"] = node(0, LAUNCH_RISE, LAUNCH_FALL)
     named["v(launch_end)"] = node(0, LAUNCH_RISE + 5 * PS, LAUNCH_FALL + 5 * PS)
+    other_side = {"top": "bottom", "bottom": "top"}
 
-    # driver outputs fall on the rising launch; the inner stage's answer follows its feed
-    inputs = {"top": (LAUNCH_RISE + launch * PS, LAUNCH_FALL + 50 * PS),
-              "bottom": (LAUNCH_RISE + launch * PS, LAUNCH_FALL + 50 * PS)}
-    for side in SIDES:
-        named[f"v(in_{side})"] = node(1, *inputs[side])
-        feed = inputs[spice_runs.source(setting, side, "top", "bottom")]
-        named[f"v(out_{side})"] = node(0, feed[0] + rise * PS, feed[1] + fall * PS)
-        named[f"v(end_in_{side})"] = node(1, LAUNCH_RISE + 60 * PS, LAUNCH_FALL + 60 * PS)
-        named[f"v(end_{side})"] = node(0, LAUNCH_RISE + (60 + end) * PS, LAUNCH_FALL + (60 + fall) * PS)
-
-    # skewed blocks: the bottom input late by skew in plus, the top in minus
-    for block, late in (("plus", "bottom"), ("minus", "top")):
-        arrive = {side: (LAUNCH_RISE + launch * PS + (skew * PS if side == late else 0),
-                         LAUNCH_FALL + 50 * PS + (skew * PS if side == late else 0)) for side in SIDES}
-        for side in SIDES:
-            named[f"v({block}_in_{side})"] = node(1, *arrive[side])
+    def answer(prefix, arrive, delays):
+        """Outputs of a stage fed at arrive[side] = (first, second) with delays (first edge, second edge)."""
         for side in SIDES:
             own = arrive[spice_runs.source(setting, side, "top", "bottom")]
-            other = arrive[spice_runs.source(setting, "bottom" if side == "top" else "top", "top", "bottom")]
-            named[f"v({block}_out_{side})"] = node(0, own[0] + (rise + pull * (other[0] - own[0]) / PS) * PS,
-                                                   own[1] + (fall + pull * (other[1] - own[1]) / PS) * PS)
+            other = arrive[spice_runs.source(setting, other_side[side], "top", "bottom")]
+            named[f"v({prefix}out_{side})"] = node(0, *(own[index] + delays[index] * PS + pull * (other[index] - own[index])
+                                                         for index in range(2)))
+
+    # the driver's falling answer to the rising launch feeds each timed stage; late is the skewed input
+    blocks = {"": None, "plus_": "bottom", "minus_": "top"}
+    for prefix, late in blocks.items():
+        arrive = {}
+        for side in SIDES:
+            shift = (skew * PS if side == late else 0.0) - (early * PS if side == "bottom" else 0.0)
+            arrive[side] = (LAUNCH_RISE + launch * PS + shift, LAUNCH_FALL + 50 * PS + shift)
+            named[f"v({prefix}in_{side})"] = node(1, *arrive[side])
+        answer(prefix, arrive, (rise, fall))
+    arrive = {side: (LAUNCH_RISE + 60 * PS - (early * PS if side == "bottom" else 0.0),
+                     LAUNCH_FALL + 60 * PS - (early * PS if side == "bottom" else 0.0)) for side in SIDES}
+    for side in SIDES:
+        named[f"v(end_in_{side})"] = node(1, *arrive[side])
+    answer("end_", arrive, (end, fall))
     return waves(named, STOP, step=1 * PS)
 
 
@@ -149,13 +154,27 @@ class StageDelays(unittest.TestCase):
         found = spice_runs.stage_delays({0: stage_run("straight", stretch=2.0), 1: stage_run("crossed", stretch=2.0)})
         self.assertAlmostEqual(found["nominal"][("rise", "straight", "top")], 156.0, delta=0.1)
 
+    def test_skewed_driver_still_gives_delays_at_zero_skew(self):
+        found = spice_runs.stage_delays({0: stage_run("straight", early=3.0), 1: stage_run("crossed", early=3.0)})
+        for setting in SETTINGS:
+            for side in SIDES:
+                self.assertAlmostEqual(found["nominal"][("rise", setting, side)], 78.0, delta=0.05)
+                self.assertAlmostEqual(found["nominal"][("fall", setting, side)], 61.0, delta=0.05)
+                self.assertAlmostEqual(found["nominal"][("end", setting, side)], 131.0, delta=0.05)
+        for value in found["pull"].values():
+            self.assertAlmostEqual(value, 0.1, delta=0.005)
+
+    def test_skews_too_close_fail(self):
+        with self.assertRaises(MeasureError):
+            spice_runs.stage_delays({0: stage_run("straight", skew=0.5), 1: stage_run("crossed", skew=0.5)})
+
     def test_output_before_input_fails(self):
         with self.assertRaises(MeasureError):
             spice_runs.stage_delays({0: stage_run("straight", rise=-20.0), 1: stage_run("crossed")})
 
     def test_missing_node_fails(self):
         broken = stage_run("straight")
-        del broken["v(end_top)"]
+        del broken["v(end_out_top)"]
         with self.assertRaises(MeasureError):
             spice_runs.stage_delays({0: broken, 1: stage_run("crossed")})
 
@@ -167,8 +186,9 @@ class StageDelays(unittest.TestCase):
             spice_runs.stage_delays({0: broken, 1: stage_run("crossed")})
 
 
-def mismatch_run(setting, delays):
-    """Synthetic chain of stage 0 and stages 1 to 25; delays[(stage, side)] in ps for every edge."""
+def mismatch_run(setting, delays, pull=0.0):
+    """Synthetic chain of stage 0 and stages 1 to 25; delays[(stage, side)] in ps for every edge, each
+    output pulled by pull of its stage's input skew."""
     named = {"v(vgated)": [(0, RAIL), (STOP * 3, RAIL)], "v(launch)": node(0, LAUNCH_RISE, LAUNCH_FALL)}
     times = {"top": (LAUNCH_RISE + 50 * PS, LAUNCH_FALL + 50 * PS)}
     times["bottom"] = times["top"]
@@ -178,7 +198,8 @@ def mismatch_run(setting, delays):
         new = {}
         for side in SIDES:
             feed = times[spice_runs.source(setting, side, "top", "bottom")]
-            new[side] = tuple(when + delays[(stage, side)] * PS for when in feed)
+            other = times[spice_runs.source(setting, "bottom" if side == "top" else "top", "top", "bottom")]
+            new[side] = tuple(own + delays[(stage, side)] * PS + pull * (far - own) for own, far in zip(feed, other))
             named[f"v({side}{stage + 1})"] = node(0 if stage % 2 else 1, *new[side])
         times = new
     return waves(named, STOP * 3, step=1 * PS)
@@ -188,15 +209,27 @@ class MismatchSigmas(unittest.TestCase):
     def test_known_sigma(self):
         # alternating 70 and 74 ps: a spread of 2 ps about 72 (sample standard deviation 2.04)
         delays = {(stage, side): 70.0 + 4 * (stage % 2) for stage in range(1, 26) for side in SIDES}
-        samples = spice_runs.mismatch_samples({0: mismatch_run("straight", delays), 1: mismatch_run("crossed", delays)})
+        samples = spice_runs.mismatch_samples({0: mismatch_run("straight", delays), 1: mismatch_run("crossed", delays)}, NO_PULL)
         sigmas = spice_runs.sigmas(samples)
         expected = math.sqrt(24 * 4 / 23)
         for key, value in sigmas.items():
             self.assertAlmostEqual(value, expected, delta=0.02, msg=str(key))
 
+    def test_pull_taken_out(self):
+        # the bottom side is 2 ps slower in every stage, so the skew grows along the chain
+        delays = {(stage, side): 70.0 + 4 * (stage % 2) + (2.0 if side == "bottom" else 0.0)
+                  for stage in range(1, 26) for side in SIDES}
+        pulls = {key: 0.1 for key in NO_PULL}
+        samples = spice_runs.mismatch_samples({0: mismatch_run("straight", delays, 0.1),
+                                               1: mismatch_run("crossed", delays, 0.1)}, pulls)
+        for (edge, setting, side), values in samples.items():
+            wanted = sorted(delays[(stage, side)] for stage in range(1, 25))
+            for found, expected in zip(sorted(values), wanted):
+                self.assertAlmostEqual(found, expected, delta=0.05)
+
     def test_no_spread_fails(self):
         delays = {(stage, side): 72.0 for stage in range(1, 26) for side in SIDES}
-        samples = spice_runs.mismatch_samples({0: mismatch_run("straight", delays), 1: mismatch_run("crossed", delays)})
+        samples = spice_runs.mismatch_samples({0: mismatch_run("straight", delays), 1: mismatch_run("crossed", delays)}, NO_PULL)
         with self.assertRaises(MeasureError):
             spice_runs.sigmas(samples)
 
