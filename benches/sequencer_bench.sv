@@ -355,7 +355,7 @@ module sequencer_bench;
     end
 
     // test mode left in a sweep: codes to 0 at once and no strobe
-    index = add_case(16'h6996, NO_FLIP, 1'b0, "sweep cut short");
+    index = add_case(16'h6996, UNKNOWN, 1'b0, "sweep cut short");
     presented = index;
     challenge = case_challenge[index];
     start = 1'b1;
@@ -364,6 +364,7 @@ module sequencer_bench;
     presented = -1;
     repeat (20) next_rise();
     leave_test_mode();
+    // the cut sweep owes no strobe
     pending_head = pending_tail;
     repeat (STEPS + DONE_WINDOW) begin
       next_rise();
