@@ -81,11 +81,11 @@ cycle, and end with exactly one strobe. Normal mode is checked for the same-cycl
 0, before test mode is entered and after it is left, also in the middle of a sweep.
 
 The planted fault `tests/faults/off_by_one_sweep.patch` starts the sweep at -30. The directed case with a
-flip at -30 then gives -32 and the bench counts failures. On commit 0524856 the patched copy gave 225
+flip at -30 then gives -32 and the bench counts failures. On commit de70ba1 the patched copy gave 225
 failures over the three chips (own run of `measure.sequencer_bench` on a patched clone).
 
 Results of `signoff sim signoff/kazrace.toml sequencer_bench sequencer_reset sequencer_flow` on commit
-0524856:
+de70ba1:
 
 | row | limit | figure |
 |---|---|---|
@@ -95,5 +95,5 @@ Results of `signoff sim signoff/kazrace.toml sequencer_bench sequencer_reset seq
 | sequencer_setup | at least 0 ns | 2.05 ns, fast corner (the response input) |
 | sequencer_hold | at least 0 ns | 0.135 ns, fast corner |
 
-The flow took 0.88 minutes of wall time on 2 cores, and the placed design has 5327 um2 of cells at 35%
+The flow took 0.90 minutes of wall time on 2 cores, and the placed design has 5327 um2 of cells at 35%
 utilization.
