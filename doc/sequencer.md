@@ -52,7 +52,7 @@ in test mode while no sweep runs and during the last step of a sweep. When test_
 stops at the next rise, the codes return to 0 and no strobe is given.
 
 With reset_n low every register is 0. c then follows challenge, the codes are 0, and ready, done, margin and
-noisy are 0.
+noisy are 0. Note that 0 is also a margin code, so the host reads margin only at a strobe.
 
 ## Constraints
 
