@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: macro test unit signoff bench layout figure crossings injector-droop race-samples clean
+.PHONY: macro test unit signoff bench layout figure datasheet crossings injector-droop race-samples clean
 
 # MAIN JOB
 macro:
@@ -37,6 +37,14 @@ layout:
 
 figure: layout
 	$(PYTHON_EXE) layout/plot_core.py
+
+# DATASHEET PLOTS
+# They are drawn from the last signoff run of signoff/kazrace.toml, which this target does not start.
+SPEC ?= build/signoff/kazrace/spec
+
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m doc.plot_datasheet $(SPEC)
 
 # ONE BENCH AT ONE CORNER
 bench:
