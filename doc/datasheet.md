@@ -3,11 +3,12 @@
 kazrace is a delay-race arbiter PUF macro for IHP SG13G2. Once per 20 ns clock cycle a rising edge races
 down two paths of 16 transmission-gate switch stages, each stage steered straight or crossed by one
 challenge bit, and a cross-coupled NAND arbiter decides which edge arrived first. The response is 1 when
-the edge on the top path wins. A Razor-style shadow sampler reads the arbiter again about 470 ps after the
-main sampler at tt. When the two disagree, flag is raised and the shadow decision is sent out in place of
-the main one. For production test, a 5-bit binary-weighted injector of MOS gate capacitors on each path end
-shifts the skew in 63 signed steps. Every device in the race path is a 1.2 V sg13_lv device, and a
-thick-oxide sg13_hv pMOS header switches the gated rail off in sleep. No trim is applied.
+the edge on the top path wins. A Razor-style shadow sampler reads the arbiter again after an inverter
+delay line (470 ps at tt in the CI run of afd3689, extracted core). When the two disagree, flag is raised
+and the shadow decision is sent out in place of the main one. For production test, a 5-bit
+binary-weighted injector of MOS gate capacitors on each path end shifts the skew in 63 signed steps. Every
+device in the race path is a 1.2 V sg13_lv device, and a thick-oxide sg13_hv pMOS header switches the
+gated rail off in sleep. No trim is applied.
 
 ```
             c0..c15                          inj_top0..4     inj_bottom0..4
@@ -73,8 +74,8 @@ and flag into the output register. The host samples response and flag at the nex
 | main sample to shadow sample | 470 ps | 728 ps | 344 ps |
 
 The first row includes the 11 ns high phase of a 55% clock, so a response settles 3.8 ns (tt) to 6.0 ns
-(slow) after the falling edge. The figures come from the race and arbiter benches of the CI run (see
-Electrical characteristics). Only the 55% duty was run.
+(slow) after the falling edge. The figures come from the race and arbiter benches of the CI run on the
+extracted core (see Electrical characteristics). Only the 55% duty was run.
 
 ### Sleep and wake
 
@@ -85,8 +86,9 @@ Valid then stays high until the next sleep.
 
 A release lands anywhere in the cycle, so wake takes up to about two clock cycles plus one race. The wake
 bench releases sleep 0.1 ns before and 0.1 ns after a clk rise (the worst phase found is just before a
-rise, for the armed latch). At slow the gated rail reaches 95% of vdd 6.9 ns after release, and valid
-rises 37.7 to 37.9 ns after release against the specification's 50 ns.
+rise, for the armed latch). In the CI run (wake bench, extracted core) the gated rail at slow reaches 95%
+of vdd 6.9 ns after release, and valid rises 37.7 to 37.9 ns after release against the specification's
+50 ns. The plot shows the release 0.1 ns after a clk rise.
 
 ![wake at the slow corner](datasheet_wake.png)
 
@@ -110,8 +112,9 @@ A sweep takes 63 clk cycles (1.26 us at 50 MHz). The sequencer takes the next ch
 step, so sweeps can follow back to back. Outside test mode the sequencer passes the host's challenge
 straight to c0..c15 and holds both injector codes at 0.
 
-One step is 1.7 to 2.9 ps over the three corners, so the full range of 63 steps spans about 118 ps (fast)
-to 160 ps (slow) of skew. The plot below shows the skew at the core inputs against the signed step.
+In the CI run (injector bench, extracted core) one step is 1.7 to 2.9 ps over the three corners, and the
+range from step -31 to +31 spans 118 ps (fast) to 160 ps (slow) of skew. The plot below shows the skew at
+the core inputs against the signed step from that run.
 
 ![injector sweep](datasheet_injector.png)
 
