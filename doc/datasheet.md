@@ -174,8 +174,7 @@ is shown here.
   that the race bench allows.
 - A racing chain next to the core moves an injector step by up to 0.11 ps at ss, 1.08 V, 85 C
   (`make injector-droop`, commit ea05bcd). The largest step goes down there, not up.
-- Wake, energy and the 55% duty are the only conditions run for their rows. The response time at 45% duty
-  was not run.
+- The race bench clocks the macro at 55% duty only. The response time at 45% duty was not run.
 
 ## Plots
 
