@@ -204,3 +204,46 @@ the CI run recorded in the README and the runs outside CI recorded in doc/corner
      - benches/chain.sp prints path delay, stage delay and the skew at the path ends, nominal and on mismatch
        samples. It runs outside CI from the sweep configuration.
      - chain bench, README budget table.
+
+Review of the model's pull term
+-------------------------------
+
+The model adds a pull term to the plan's stage equations (see the README, section Model). It was reviewed by
+a reviewer who saw only the specification, the plan's model section, the model and its document. The cases
+were worked by hand from the equations and the figures in the model document, with no simulation. None of
+the fixes is made yet, and each finding stands in `signoff/pending`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - No figure checks the nominal pulls. On the nominal chip the input skews are 0, model_skew uses the
+       sample's fitted pulls, and uniqueness and stability have no transistor reference. With every pull at
+       0.5 a chip's bit depends on c15 alone, yet hd_pct stays near 50 and no row moves. The nominal rising
+       straight pull (0.073) is already 26 to 43% above the fitted ones (0.051 to 0.058).
+     - major
+     - Open. A figure that runs the samples' fitted delays with the nominal pulls against the transistor
+       skews, at every corner where pulls are used.
+     - pending row model_pull_nominal.
+   * - The pull is never range-checked. At 0.6 each straight stage multiplies the skew by -0.2, so the edges
+       swap order, which no pull can do.
+     - minor
+     - Open. The model stops unless -0.1 < p < 0.5.
+     - pending row model_pull_range.
+   * - The path-end stage borrows the inner rising stage's pull. It is a different stage (132 against 79 ps
+       at tt) and sees the largest skew. At slow, straight, it scales the whole skew by 0.686, so a pull half
+       as large would put the arbiter skew about 16% off.
+     - minor
+     - Open. Read the path-end stage's pull in its own one-stage run and state it in the model document.
+     - pending row model_pull_path_end.
+   * - The model document does not say that the share is taken against the skew of the edges a stage selects.
+       Against the skew at the input pins the falling crossed pull would read -0.090, and a stage-0 delay
+       difference would reach the arbiter 4.3 times larger under 0xffff at tt.
+     - minor
+     - Open. State the convention in the model document. The bench's fitted and nominal values agree in sign,
+       so the present figures use the selected edges.
+     - pending row model_pull_sign.

@@ -84,9 +84,15 @@ pass, and the open items are listed in `signoff/pending`, which CI prints.
 | `make macro` | the main job: the whole macro at the typical corner, eight responses on two mismatch samples |
 | `.ci/run` | checks the tools, prints `signoff/pending`, then runs `make test`: the unit tests of the measurement scripts, the core layout, and `signoff run` on each configuration in `signoff/` |
 
+Icarus Verilog runs the model and the sequencer's testbenches, and Yosys, OpenROAD and the stock
+OpenROAD flow scripts (`FLOW_HOME`) take the sequencer to a routed layout. `.ci/run` fails at once when one
+of them is missing.
+
 Other targets are `make bench BENCH=arbiter CORNER=slow SAMPLES=0` (one bench at one corner), `make unit`
 (the unit tests alone), `make layout` (the core layout into `build/layout/`), `make figure` (the layout
-plot in `doc/`), and the sweeps outside CI described under Verification.
+plot in `doc/`), `make datasheet` (the datasheet's plots from `build/signoff/kazrace/spec`, after a
+`signoff run`; it needs matplotlib and installs it with pip when it is missing), and the sweeps outside CI
+described under Verification. The datasheet is `doc/datasheet.md`.
 
 ## Blocks
 
@@ -153,6 +159,13 @@ and its cases are in `doc/design_review.rst`, and the failures met on the way in
 | wake | whole macro from the sleep operating point, rail collapsed, released 0.1 ns before and after a clk rise | wake_ns, rail_at_release_v, rail_95_ns, droop_mv, early_valid, response_errors |
 | energy | whole macro, codes 0, two mismatch samples, whole cycles | energy_pj, supply_pj, input_pj |
 | core_offset | the drawn core alone, driven through 2 kohm (`signoff/kazrace_core.toml`) | offset_ps |
+| model_delay | command: one-stage runs on nominal models, the 16-stage path into the core under four challenges, the model | error_pct |
+| model_skew | command: the path on a mismatch sample under 4 fitting and 16 further challenges, the model with that chip's fitted stage delays | error_ratio |
+| uniqueness | command: one-stage runs, a one-stage mismatch chain on the sample, the model with 40 chip seeds and 64 challenges | hd_pct, and the distance of every pair |
+| stability | command: one-stage and mismatch runs at tt, slow and fast, the same 40 model chips at each | flip_pct |
+| sequencer_bench | Icarus: the sequencer around the model, directed flips by forced skews and random model chips | failures |
+| sequencer_reset | Icarus: every output of the sequencer checked for unknown bits after reset, in both modes | unknown_outputs |
+| sequencer_flow | the stock OpenROAD flow to a detailed route, then OpenSTA at the slow and fast Liberty corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 
 Two more benches run outside CI from `sweeps/kazrace.toml`: chain (the 16-stage path with its injector
 loads into the core, three challenges, nominal and on mismatch samples) and injector_droop (a core behind
@@ -164,6 +177,44 @@ and `doc/corners.md` records their results, the misses among them.
 | `make crossings` | tau, strike, injector, sleep, wake, chain and the arbiter at 0.5 ps at the five crossings of the supply and temperature ranges |
 | `make injector-droop` | the droop bench at the three corners, at ss, 1.08 V, 85 C and at ff, 1.32 V, -40 C |
 | `make race-samples` | the race on ten mismatch samples at tt, with the wrong responses and the skew sigma at the core inputs |
+
+## Model
+
+`model/kazrace_model.sv` is a timed real-number SystemVerilog model of the macro with its digital pins. It
+races the two edges through the 16 stages as times, each stage adding its straight or crossed delay per
+side, decides the arbiter from the skew at the path ends, and drives response, flag and valid with the
+macro's timing. Each stage output is also pulled toward the other output's edge by a small share of the
+stage's input skew, which the plan's equations left out. Without that term a model fitted to one chip
+missed the chip's own skew by up to 7.3 ps. Every model bench makes its own transistor runs at its
+corner (one stage on nominal models, a one-stage mismatch chain, the whole path into the extracted core)
+and writes the model's parameter file from them. `doc/model.md` gives the equations, the parameter file
+and the benches.
+
+## Test-mode sequencer
+
+`rtl/kazrace_seq.sv` drives c0..c15 and both injector codes from the host's clock. In normal mode it
+passes the host challenge through combinationally with the codes at 0. In test mode it races each
+challenge once at every signed step from -31 to +31 and returns the first step whose response differs
+from the one at -31 as a signed 6-bit margin code, -32 when no flip is seen, with a noisy mark when the
+response changes more than once. `doc/sequencer.md` has its ports, timing and constraints. The flow
+script `measure/sequencer_flow.py` and the files in `flow/` write to `build/flow/` only.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy, and its row must fail there.
+
+| fault | slip | row | status |
+|---|---|---|---|
+| long_arbiter_input | in_top detoured by about 40 um of Metal4 in the layout script | arbiter_offset (`signoff/kazrace_core.toml`) | caught |
+| skewed_stage | the stage's bottom restoring inverter drawn 1.5 times the top one | uniqueness (a model figure) | FAULT_SKEWED |
+| crossed_gate | the top mux's crossed nMOS driven by the challenge instead of its complement | model_path_delay | FAULT_CROSSED |
+| thin_oxide_header | the sleep header drawn as sg13_lv_pmos | sleep_leakage | FAULT_HEADER |
+| off_by_one_sweep | the sequencer's sweep starting at -30 | sequencer_bench | FAULT_SWEEP |
+
+The crossed gate makes falling edges pass the crossed mux through its pMOS alone. Runs of crossed stages
+then lose the edge on transistors at tt and slow, so model_delay has no path delay to compare and stops,
+which signoff counts as a crash and not a catch. It stays listed in `signoff/pending`, and the thin-oxide
+header stands in as the second caught circuit fault.
 
 ## Budgets against the plan
 
@@ -187,7 +238,7 @@ behind it is still met.
 | wake, slow | at most 35 ns | 37.73 ns (missed) | wake bench in the CI run |
 | CI | at most 30 minutes on 8 cores | 19.1 minutes | the CI run |
 
-## Not built yet
+## Open items
 
-The SystemVerilog model, the sequencer with its bench and flow, the planted circuit and logic faults, and
-the datasheet are not built yet. They, and every row or check still unmet, are listed in `signoff/pending`.
+Every row or check still unmet is listed in `signoff/pending`, which CI prints: the disagree_errors row,
+the crossed_gate fault (not caught, see Planted faults), the injector droop and the race's mismatch tail.
