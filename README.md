@@ -25,11 +25,12 @@ sleep -+--> power (always on): hv pMOS header, ready latch, valid latch, isolati
 
 ## Results
 
-The figures below come from the CI run of main at commit afd3689 on a fresh clone with an empty HOME,
-on 2026-12-23 (`.ci/run`, 19.1 minutes of wall time on 8 cores). The runs at 8f4bcd8 and a78283a,
-before the measurement scripts shared their record reader and rail check, gave the same figures. Every bench in `signoff/kazrace.toml`
-simulates the extracted core (parasitics "c") with the chain, control and power blocks as schematics.
-Mismatch rows ran on two fixed-seed samples. The worst corner, sample or condition is given.
+The figures below come from the CI run of main at commit 2e25a6c on a fresh clone with an empty HOME,
+on 2026-12-23 (`.ci/run`, 23.7 minutes of wall time on 8 cores). Every transistor bench in
+`signoff/kazrace.toml` simulates the extracted core (parasitics "c") with the chain, control and power
+blocks as schematics. The model rows compare the SystemVerilog model with those transistor runs. Mismatch
+rows ran on two fixed-seed samples. The worst corner, sample or condition is given. The circuit figures
+are the same as in the earlier runs at afd3689, 8f4bcd8 and a78283a.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -58,10 +59,18 @@ Mismatch rows ran on two fixed-seed samples. The worst corner, sample or conditi
 | wake_response (own) | 0 | 0 | three corners, both release phases | met |
 | wake_response_hot (own) | 0 | 0 | ss, 1.08 V, 85 C, both release phases | met |
 | core_start_slow_high_supply (own) | at most 2 ns | 1.016 ns | ss, 1.32 V, -40 C, skew 0.5 ps | met |
-| uniqueness, model_path_delay, model_skew, stable_bit_flips | | not measured | | the model is not built yet |
-| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup, sequencer_hold | | not measured | | the sequencer is not built yet |
+| uniqueness (model) | 40 to 60% | 49.85 to 50.08% | fast sample 1 to slow sample 2 | met |
+| model_path_delay | at most 10% | 1.54% | slow | met |
+| model_skew (error ratio) | at most 1 | 0.80 | tt, sample 2 | met |
+| stable_bit_flips (stretch, model) | at most 2% | 0% | three corners | met |
+| sequencer_bench (failures) | 0 | 0 | Icarus, around the model | met |
+| sequencer_reset (unknown outputs) | 0 | 0 | Icarus | met |
+| sequencer_route (violations) | 0 | 0 | stock flow, detailed route | met |
+| sequencer_setup | at least 0 ns | 2.049 ns | worst of slow and fast, 5% derate | met |
+| sequencer_hold | at least 0 ns | 0.135 ns | worst of slow and fast, 5% derate | met |
 
-The verdict of `signoff/kazrace.toml` is SIGNOFF OPEN, with 24 of 33 items passed. The drawn core's own
+The verdict of `signoff/kazrace.toml` is SIGNOFF OPEN, with 32 of 33 rows passed and 3 of 4 planted
+faults caught (see Planted faults). Both misses are in `signoff/pending`. The drawn core's own
 configuration, `signoff/kazrace_core.toml`, gave SIGNOFF PASS in the same run:
 
 | item | limit | figure | status |
@@ -206,10 +215,10 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy, and its
 | fault | slip | row | status |
 |---|---|---|---|
 | long_arbiter_input | in_top detoured by about 40 um of Metal4 in the layout script | arbiter_offset (`signoff/kazrace_core.toml`) | caught |
-| skewed_stage | the stage's bottom restoring inverter drawn 1.5 times the top one | uniqueness (a model figure) | FAULT_SKEWED |
-| crossed_gate | the top mux's crossed nMOS driven by the challenge instead of its complement | model_path_delay | FAULT_CROSSED |
-| thin_oxide_header | the sleep header drawn as sg13_lv_pmos | sleep_leakage | FAULT_HEADER |
-| off_by_one_sweep | the sequencer's sweep starting at -30 | sequencer_bench | FAULT_SWEEP |
+| skewed_stage | the stage's bottom restoring inverter drawn 1.5 times the top one | uniqueness (a model figure) | caught, 18.0 to 21.6% |
+| crossed_gate | the top mux's crossed nMOS driven by the challenge instead of its complement | model_path_delay | not caught, pending |
+| thin_oxide_header | the sleep header drawn as sg13_lv_pmos | sleep_leakage | caught, 121.6 nA |
+| off_by_one_sweep | the sequencer's sweep starting at -30 | sequencer_bench | caught, 225 failures |
 
 The crossed gate makes falling edges pass the crossed mux through its pMOS alone. Runs of crossed stages
 then lose the edge on transistors at tt and slow, so model_delay has no path delay to compare and stops,
@@ -236,9 +245,11 @@ behind it is still met.
 | energy per response, tt | at most 2 pJ | 1.70 pJ | energy bench in the CI run |
 | gated rail | 95% within 8 ns of release at slow, droop at most 60 mV | 6.87 ns, 24.6 mV | wake and race benches in the CI run |
 | wake, slow | at most 35 ns | 37.73 ns (missed) | wake bench in the CI run |
-| CI | at most 30 minutes on 8 cores | 19.1 minutes | the CI run |
+| CI | at most 30 minutes on 8 cores | 23.7 minutes | the CI run |
 
 ## Open items
 
 Every row or check still unmet is listed in `signoff/pending`, which CI prints: the disagree_errors row,
-the crossed_gate fault (not caught, see Planted faults), the injector droop and the race's mismatch tail.
+the crossed_gate fault (not caught, see Planted faults), the injector droop, the race's mismatch tail, and
+four findings of the review of the model's pull term (`doc/design_review.rst`), which are not fixed yet.
+The datasheet is `doc/datasheet.md`, and its plots are drawn from the CI run named above.

@@ -4,7 +4,7 @@ kazrace is a delay-race arbiter PUF macro for IHP SG13G2. Once per 20 ns clock c
 down two paths of 16 transmission-gate switch stages, each stage steered straight or crossed by one
 challenge bit, and a cross-coupled NAND arbiter decides which edge arrived first. The response is 1 when
 the edge on the top path wins. A Razor-style shadow sampler reads the arbiter again after an inverter
-delay line (470 ps at tt in the CI run of afd3689, extracted core). When the two disagree, flag is raised
+delay line (470 ps at tt in the CI run of 2e25a6c, extracted core). When the two disagree, flag is raised
 and the shadow decision is sent out in place of the main one. For production test, a 5-bit
 binary-weighted injector of MOS gate capacitors on each path end shifts the skew in 63 signed steps. Every
 device in the race path is a 1.2 V sg13_lv device, and a thick-oxide sg13_hv pMOS header switches the
@@ -120,7 +120,7 @@ the core inputs against the signed step from that run.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, every figure comes from the CI run of commit afd3689 (`signoff run` on
+Unless a row says otherwise, every figure comes from the CI run of commit 2e25a6c (`signoff run` on
 `signoff/kazrace.toml`), in which the drawn core was simulated from its extraction (parasitics "c") and
 the chain, control and power blocks as schematics. This is written "extracted core" below. Mismatch rows
 ran on two fixed-seed samples. Where a bench runs at one corner only, the other columns are empty.
@@ -147,10 +147,10 @@ ran on two fixed-seed samples. Where a bench runs at one corner only, the other 
 | sleep release to first valid response | 34.3 (fast) | 34.5 to 34.7 | 37.9 (slow) | ns | at most 50 at slow | wake, extracted core, two release phases |
 | gated rail at 95% after release | 3.3 (fast) | 4.3 | 6.9 (slow) | ns | | wake, extracted core |
 | gated rail droop during a race | 14.5 (slow) | 17.7 | 24.6 (fast) | mV | | race, extracted core |
-| mean inter-chip Hamming distance, 40 seeds, 64 challenges | | | | % | 40 to 60 | uniqueness bench, model; to be filled from the next CI run |
-| model against transistors, path delay | | | | % | at most 10 | model_delay bench, model against extracted core; to be filled from the next CI run |
-| model against transistors, skew over 16 challenges | | | | | ratio at most 1 | model_skew bench, model; to be filled from the next CI run |
-| bits with margin over 4 steps that flip across corners | | | | % | at most 2 (stretch) | stability bench, model; to be filled from the next CI run |
+| mean inter-chip Hamming distance, 40 seeds, 64 challenges | 49.85 (fast) | 49.96 to 49.98 | 50.08 (slow) | % | 40 to 60 | uniqueness, model, 2 samples |
+| model against transistors, path delay | 1.29 (fast) | 1.36 | 1.54 (slow) | % | at most 10 | model_delay, model against the path into the extracted core, nominal |
+| model against transistors, skew over 16 challenges | | 0.68 to 0.80 | | | ratio at most 1 | model_skew, model against the path into the extracted core, 2 samples |
+| bits with margin over 4 steps that flip across corners | | 0 | | % | at most 2 (stretch) | stability, model, 40 chips, 64 challenges |
 
 The arbiter settle time takes one level for wins of the top path and another for wins of the bottom path at
 each corner. At slow the races at +0.5 and +1 ps settle earlier than those at larger positive skews. Near
@@ -159,9 +159,10 @@ skew shrinks.
 
 ![arbiter resolution](datasheet_arbiter.png)
 
-The Hamming-distance histogram of the model (`datasheet_hamming.png`) is drawn from the uniqueness bench's
-pairs of chips once that bench has run in CI. The plotting script fails that plot until then, and no figure
-is shown here.
+The histogram below gives the Hamming distance of every pair of the 40 model chips at tt, on both
+mismatch samples of the uniqueness bench in the CI run. No screening is applied.
+
+![model uniqueness](datasheet_hamming.png)
 
 ## Known limits
 
@@ -180,5 +181,6 @@ is shown here.
 
 The PNG files in this folder named datasheet_*.png are made by `doc/plot_datasheet.py` (`make datasheet`)
 from the spec folder of a `signoff run` of `signoff/kazrace.toml`. Those committed now are drawn from the CI
-run of commit afd3689 and show the extracted core with the other blocks as schematics. The core layout
+run of commit 2e25a6c and show the extracted core with the other blocks as schematics (the uniqueness
+histogram shows the model). The core layout
 figure is made by `layout/plot_core.py` (`make figure`).
