@@ -256,3 +256,22 @@ Each entry is a failure met while designing, with its cause and the fix. Runs ar
   and fitted for the chip from the fitting races with the path-end stage left out of the pool, since it
   drives the core. The ratios are now 0.68 and 0.80 (our run of commit 28a03a9). With the one-stage pulls
   alone the chip gave 1.78 and 1.40, and with the path-end stage pooled 0.83 and 0.94.
+
+## Planted faults that stopped the stage bench
+- Seen: the skewed-stage patch (bottom inverter 1.5 times the top one) dropped uniqueness to 10 to 17% at tt
+  and fast, but at slow the one-stage run stopped, so the row was not measured and signoff took the fault
+  as a crash. Widths of 1.17 to 3 times stopped it at one corner or more.
+- Cause: the pull was read from two blocks whose inputs were skewed by the stage itself, and the slip
+  cancelled one block's skew (-0.05 ps, below the 2 ps the reading needs).
+- Fix: the stage is timed with its inputs together and twice with one input 8 ps late, and the pull is
+  fitted over all three. The fault is now caught at every corner (18.0 to 21.6%, CI run of 2e25a6c).
+
+## Crossed gate fault not caught
+- Seen: with the top mux's crossed nMOS on challenge_b, the whole path loses its edge for all-crossed and
+  alternating challenges at tt and slow (chain bench on a patched copy), and model_delay stops without a
+  figure (CI run of 2e25a6c). At fast the path passes, and its all-crossed top path takes 1.97 ns against
+  0.81 ns clean.
+- Cause: falling edges then pass the crossed mux through its pMOS alone, and the level degrades over runs
+  of crossed stages. A bench with no path delay to compare cannot give a figure, and a crash is no catch.
+- Fix: none yet. The fault stays a listed miss, and the thin-oxide header fault (caught by the sleep
+  leakage row) stands as the second caught circuit fault.
