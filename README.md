@@ -30,7 +30,8 @@ on 2026-12-23 (`.ci/run`, 23.7 minutes of wall time on 8 cores). Every transisto
 `signoff/kazrace.toml` simulates the extracted core (parasitics "c") with the chain, control and power
 blocks as schematics. The model rows compare the SystemVerilog model with those transistor runs. Mismatch
 rows ran on two fixed-seed samples. The worst corner, sample or condition is given. The circuit figures
-are the same as in the earlier runs at afd3689, 8f4bcd8 and a78283a.
+are the same as in the earlier runs at afd3689, 8f4bcd8 and a78283a. A second CI run at b097450, after documentation commits
+only, gave the same values in every row (23.0 minutes) and the same fault results.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
