@@ -26,8 +26,8 @@ def compile_bench(sources, program, log_path):
         raise MeasureError(f"iverilog failed with exit code {result.returncode}, see {log_path}")
 
 
-def simulate(program, plusargs, log_path):
-    result = subprocess.run(["vvp", "-n", program, *plusargs], capture_output=True, text=True)
+def simulate(program, plusargs, log_path, folder=None):
+    result = subprocess.run(["vvp", "-n", program, *plusargs], capture_output=True, text=True, cwd=folder)
     with open(log_path, "w") as log:
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:

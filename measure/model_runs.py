@@ -1,6 +1,6 @@
 import os
-import subprocess
 
+from measure.icarus import check_tools, compile_bench, simulate
 from measure.spice_runs import EDGES, KINDS, ROOT, SETTINGS, SIDES, STAGES
 from measure.waves import MeasureError, finite
 
@@ -58,10 +58,9 @@ def write_parameters(path, values, pull, nominal=None, sigma=None, delays=None):
 # RUNNING THE MODEL
 
 def build(folder):
+    check_tools()
     binary = os.path.join(folder, "model_races.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-o", binary, MODEL, RACES], capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.isfile(binary):
-        raise MeasureError("the model does not compile: " + (result.stderr.strip() or result.stdout.strip()))
+    compile_bench([MODEL, RACES], binary, os.path.join(folder, "model_races.compile.log"))
     return binary
 
 
@@ -76,11 +75,8 @@ def run(binary, parameters, races, chip, jitter_seed, name):
     for path in (trace, record):
         if os.path.exists(path):
             os.remove(path)
-    result = subprocess.run(["vvp", "-n", binary, f"+params={parameters}", f"+chip={chip}",
-                             f"+jitter_seed={jitter_seed}", f"+trace={trace}", f"+races={race_list}",
-                             f"+responses={record}"], capture_output=True, text=True, cwd=folder)
-    if result.returncode != 0:
-        raise MeasureError(f"model run {name} failed: " + (result.stderr.strip() or result.stdout.strip()))
+    simulate(binary, [f"+params={parameters}", f"+chip={chip}", f"+jitter_seed={jitter_seed}", f"+trace={trace}",
+                      f"+races={race_list}", f"+responses={record}"], os.path.join(folder, f"{name}.log"), folder)
     return check(races, read_trace(trace), read_responses(record))
 
 
