@@ -58,8 +58,10 @@ xfhn1 flag_hold_n flag_gated vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * VALID FLIP-FLOP
 * Its data input is always 1, so the master stage is left out and the slave is loaded through an nMOS alone.
-* It is clocked by done through six long-channel inverters, so that valid reaches the pin after
-* response and flag at every corner and crossing. Four inverters of 0.3 um left the response pin
+* It is clocked by done through six long-channel inverters, so that on a wake with the flip-flop
+* clear valid reaches the pin after response and flag at every corner and crossing. It is not
+* cleared by sleep, and when it holds 1 the always-on valid latch alone sets valid's edge, a few
+* tens of ps after done. Four inverters of 0.3 um left the response pin
 * mid-rail as valid rose at the hot crossings.
 xvd1n valid_clock1 done_local vss vss sg13_lv_nmos w=0.3u l=0.5u
 xvd1p valid_clock1 done_local vdd vdd sg13_lv_pmos w=0.45u l=0.5u

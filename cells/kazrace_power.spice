@@ -75,8 +75,9 @@ xvbp valid_latch valid_latch_b vdd vdd sg13_lv_pmos w=0.5u l=0.3u
 
 * OUTPUT ISOLATION
 * The response and flag gates are wider than the valid gate, so that both pins reach their
-* full level before valid rises from the same done. With equal gates the response pin still
-* lagged valid by 70 to 90 ps.
+* full level before the gated valid flip-flop raises valid from the same done (a flip-flop that
+* already holds 1 lets valid rise first; valid is not a strobe). With equal gates the response
+* pin still lagged valid by 70 to 90 ps.
 xion1 response_nand response_gated response_isolate vss sg13_lv_nmos w=0.6u l=0.13u
 xion2 response_isolate sleep_b vss vss sg13_lv_nmos w=0.6u l=0.13u
 xiop1 response_nand response_gated vdd vdd sg13_lv_pmos w=0.3u l=0.3u
@@ -95,10 +96,11 @@ xivn1 valid_nand valid_gated valid_isolate vss sg13_lv_nmos w=0.5u l=0.13u
 xivn2 valid_isolate valid_latch vss vss sg13_lv_nmos w=0.5u l=0.13u
 xivp1 valid_nand valid_gated vdd vdd sg13_lv_pmos w=0.15u l=0.3u
 xivp2 valid_nand valid_latch vdd vdd sg13_lv_pmos w=0.15u l=0.3u
-* The valid pin's pull-up is the weakest of the three outputs, so that valid rises after response
-* and flag at every corner. At the hot crossings the always-on valid latch, not the gated valid
-* flip-flop, sets the edge, so the margin is kept here. Two long-channel inverters in front of
-* it did the same but raised the sleep current at the fast corner from 13 to 20 nA.
+* The valid pin's pull-up is the weakest of the three outputs, so that on a wake from a collapsed
+* rail valid rises after response and flag at every corner. At the hot crossings the always-on
+* valid latch, not the gated valid flip-flop, sets the edge, so the margin is kept here. Two
+* long-channel inverters in front of it did the same but raised the sleep current at the fast
+* corner from 13 to 20 nA.
 xivon valid valid_nand vss vss sg13_lv_nmos w=0.5u l=0.13u
 xivop valid valid_nand vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 

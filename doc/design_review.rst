@@ -177,8 +177,9 @@ the CI run recorded in the README and the runs outside CI recorded in doc/corner
      - The first race after release has a code of +8 steps on the bottom path, and the response pin must be
        at full level with the expected sign as valid rises. Releases 0.1 ns before and just after a clk rise
        are both run. This found the response pin 67 to 88 ps behind valid, and again at mid-rail as valid rose
-       at the hot crossings. It was mended by wider response and flag isolation gates, a weaker valid pull-up
-       at the pin, and a valid flip-flop clocked six long-channel inverters after done.
+       at the hot crossings. For a wake from a collapsed rail it was mended by wider response and flag
+       isolation gates, a weaker valid pull-up at the pin, and a valid flip-flop clocked six long-channel
+       inverters after done.
      - own rows wake_phases, wake_response and early_valid at both release phases, and wake_response_hot at
        ss, 1.08 V, 85 C.
 
@@ -204,6 +205,10 @@ the CI run recorded in the README and the runs outside CI recorded in doc/corner
      - benches/chain.sp prints path delay, stage delay and the skew at the path ends, nominal and on mismatch
        samples. It runs outside CI from the sweep configuration.
      - chain bench, README budget table.
+   * - After a short sleep, or with the valid flip-flop set at power-up, valid rises before response and
+       flag settle.
+     - The datasheet states that valid is not a strobe; the host samples at the clk rise.
+     - Not run in CI.
 
 Review of the model's pull term
 -------------------------------

@@ -38,7 +38,7 @@ mirrored about the centre line.
 | inj_bottom0..4 | in | injector code on the bottom path |
 | response | out | 1 when the top edge won |
 | flag | out | main and shadow samplers disagreed. response then carries the shadow decision |
-| valid | out | high once a response has been taken since wake, low in sleep |
+| valid | out | high once a response has been taken since wake, low in sleep. It is not a strobe: response and flag are sampled at the clk rise |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 
@@ -79,16 +79,20 @@ extracted core (see Electrical characteristics). Only the 55% duty was run.
 
 ### Sleep and wake
 
-While sleep is high the header is off, the gated rail collapses, and response, flag and valid are held
-low by the always-on isolation. After sleep falls, ready is set at the first clk rise that follows a
-low clk phase, the next falling edge launches the first race, and valid rises after that race's done.
-Valid then stays high until the next sleep.
+While sleep is high the header is off, and response, flag and valid are held low by the always-on
+isolation. Over a long sleep the gated rail collapses. After a short one the rail has not collapsed, and
+the output register and the gated valid flip-flop can keep their state. After sleep falls, ready is set
+at the first clk rise that follows a low clk phase, the next falling edge launches the first race, and
+valid rises after that race's done. Valid then stays high until the next sleep. Valid can rise before
+response and flag reach their new levels, for example after a sleep short enough that the output
+register keeps its earlier answer, so the host samples them at the next clk rise.
 
 A release lands anywhere in the cycle, so wake takes up to about two clock cycles plus one race. The wake
 bench releases sleep 0.1 ns before and 0.1 ns after a clk rise (the worst phase found is just before a
-rise, for the armed latch). In the CI run (wake bench, extracted core) the gated rail at slow reaches 95%
-of vdd 6.9 ns after release, and valid rises 37.7 to 37.9 ns after release against the specification's
-50 ns. The plot shows the release 0.1 ns after a clk rise.
+rise, for the armed latch). In the CI run (wake bench, extracted core, waking from a collapsed rail with
+the output register and the valid flip-flop cleared) the gated rail at slow reaches 95% of vdd 6.9 ns
+after release, and valid rises 37.7 to 37.9 ns after release against the specification's 50 ns. The
+plot shows the release 0.1 ns after a clk rise.
 
 ![wake at the slow corner](datasheet_wake.png)
 
@@ -143,7 +147,7 @@ ran on two fixed-seed samples. Where a bench runs at one corner only, the other 
 | energy per response, test mode off | | 1.65 to 1.70 | | pJ | at most 5 | energy, extracted core, 2 samples |
 | of which host input charge | | 0.14 | | pJ | | energy, extracted core |
 | sleep current at vdd, 85 C | | | 12.8 (fast) | nA | at most 50 | sleep, extracted core |
-| input leakage in sleep, 85 C | | | 3.4 (fast) | nA | | sleep, extracted core |
+| input leakage in sleep, 85 C, clk low, codes 0, six challenge bits high (inputs held high draw more) | | | 3.4 (fast) | nA | | sleep, extracted core |
 | sleep release to first valid response | 34.3 (fast) | 34.5 to 34.7 | 37.9 (slow) | ns | at most 50 at slow | wake, extracted core, two release phases |
 | gated rail at 95% after release | 3.3 (fast) | 4.3 | 6.9 (slow) | ns | | wake, extracted core |
 | gated rail droop during a race | 14.5 (slow) | 17.7 | 24.6 (fast) | mV | | race, extracted core |
