@@ -25,13 +25,15 @@ sleep -+--> power (always on): hv pMOS header, ready latch, valid latch, isolati
 
 ## Results
 
-The figures below come from the CI run of main at commit 2e25a6c on a fresh clone with an empty HOME,
-on 2026-12-23 (`.ci/run`, 23.7 minutes of wall time on 8 cores). Every transistor bench in
+The figures below come from the CI run of main at commit 49284b2 on a fresh clone with an empty HOME,
+on 2026-12-24 (`.ci/run`, exit 0, 30.9 minutes of wall time on 8 cores). Every transistor bench in
 `signoff/kazrace.toml` simulates the extracted core (parasitics "c") with the chain, control and power
 blocks as schematics. The model rows compare the SystemVerilog model with those transistor runs. Mismatch
-rows ran on two fixed-seed samples. The worst corner, sample or condition is given. The circuit figures
-are the same as in the earlier runs at afd3689, 8f4bcd8 and a78283a. A second CI run at b097450, after documentation commits
-only, gave the same values in every row (23.0 minutes) and the same fault results.
+rows ran on two fixed-seed samples. The worst corner, sample or condition is given. Every row and fault
+result is the same as in the earlier CI runs at 2e25a6c (23.7 minutes) and b097450 (23.0 minutes), and
+the circuit figures as in the runs at afd3689, 8f4bcd8 and a78283a. The commits since 2e25a6c change
+documents, plots, comments, row texts, the pending list and the shared Icarus steps of the model
+benches, and no netlist line.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -250,11 +252,12 @@ behind it is still met.
 | energy per response, tt | at most 2 pJ | 1.70 pJ | energy bench in the CI run |
 | gated rail | 95% within 8 ns of release at slow, droop at most 60 mV | 6.87 ns, 24.6 mV | wake and race benches in the CI run |
 | wake, slow | at most 35 ns | 37.73 ns (missed) | wake bench in the CI run |
-| CI | at most 30 minutes on 8 cores | 23.7 minutes | the CI run |
+| CI | at most 30 minutes on 8 cores | 30.9 minutes (missed); 23.7 and 23.0 minutes at 2e25a6c and b097450 with the same benches | the CI run |
 
 ## Open items
 
 Every row or check still unmet is listed in `signoff/pending`, which CI prints: the disagree_errors row,
 the crossed_gate fault (not caught, see Planted faults), the injector droop, the race's mismatch tail, and
 four findings of the review of the model's pull term (`doc/design_review.rst`), which are not fixed yet.
-The datasheet is `doc/datasheet.md`, and its plots are drawn from the CI run named above.
+The datasheet is `doc/datasheet.md`, and its plots are drawn from the CI run of 2e25a6c, whose figures
+are the same as those of the run named above.
